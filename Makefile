@@ -1,0 +1,41 @@
+# ==========================================================================
+# Makefile                fagusdelta build, tests and sign-off
+# ==========================================================================
+PYTHON  ?= python3
+CONFIG  := signoff/fagusdelta.toml
+CORNER  ?= typical
+
+.PHONY: all test signoff sim gmid crossings clean
+
+all: test
+
+# ---- Tests of the project's own code ----------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ---- Sign-off over every corner -----------------------------------------------------
+signoff:
+	signoff run $(CONFIG)
+
+# ---- One bench at one corner while designing: make sim BENCH=amp CORNER=slow_cold ----
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---- Device tables behind the amplifier sizes -----------------------------------------
+gmid:
+	$(PYTHON) benches/gmid/gmid_tables.py --run-dir build/gmid --plot doc/plots/gmid_tables.png
+
+# ---- Short benches at the crossings, outside the signoff corners -----------------------
+CROSSINGS := ss_hot ff_hot_low ff_cold_low sf_hot fs_hot tt_passives_slow tt_passives_fast
+SHORT     := amp loop vinv_startup integrator_step
+
+crossings:
+	mkdir -p build/crossings
+	for bench in $(SHORT); do for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --at speed=0,1 \
+	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed to run"; \
+	done; done
+	grep -h "^[a-z_]* [a-z_]* speed" build/crossings/*.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# agreement.py            Whole circuit in slow mode against ideal density
+# ==========================================================================
+"""Runs the modulator deck in slow mode at the corner and DC input that signoff
+gives, on signoff's header and netlist, and prints the density error. The
+model's half of the agreement row joins it once the model exists."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+
+def deck_text(header, netlist):
+    """The modulator bench with signoff's models and cells, at speed 0."""
+    text = (ROOT / "benches" / "modulator.sp").read_text()
+    text = text.replace(".include ../cells/modulator.spice",
+                        f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / "cells" / "modulator.spice"}"')
+    text, count = re.subn(r"(?m)^\.param speed=\S+ dc_input=\S+$",
+                          f".param speed=0 dc_input={os.environ['SIGNOFF_DC_INPUT']}", text)
+    if count != 1:
+        raise measure.MeasureError("the modulator deck has no speed and dc_input line to set")
+    return text
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = folder / "agreement.sp"
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "agreement.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
+        raise measure.MeasureError(f"ngspice failed on {deck}; see agreement.log")
+    power = re.search(r"(?m)^power_uw\s*=\s*(\S+)", done.stdout)
+    time, (clock, bit) = measure.read_columns(folder / "modulator.txt", 2)
+    density, ones = measure.ones_density(time, clock, bit, measure.environment_number("SIGNOFF_VDD_LOGIC"))
+    print(f"ones = {ones}")
+    print(f"density = {density:.6f}")
+    print(f"power_uw = {power[1] if power else 'failed'}")
+    print(f"density_error = {measure.density_error(density, measure.environment_number('SIGNOFF_DC_INPUT')):.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# measure.py              Figures the benches take from ngspice output
+# ==========================================================================
+"""Post-processing of the fagusdelta benches.
+
+Each subcommand reads what a deck wrote into $SIGNOFF_DIR and prints its
+figures as "name = value" lines. Anything missing, garbled or undecided
+raises, so a bench that cannot be judged fails.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---- Reading ---------------------------------------------------------------
+
+def read_columns(path, vectors):
+    """wrdata text: a scale column before every vector. Returns (time, [vectors])."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a wrdata table: {error}") from None
+    if data.shape[1] != 2 * vectors or data.shape[0] < 2:
+        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
+                           f"not {2 * vectors} columns of a run")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not numbers")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [data[:, 2 * index + 1] for index in range(vectors)]
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name} = {text!r} is not a number") from None
+
+
+# ---- Waveforms -----------------------------------------------------------------
+
+def crossings(time, signal, level, edge):
+    """Times at which signal passes level, rising or falling, by linear interpolation."""
+    above = signal > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    first, second = signal[index], signal[index + 1]
+    share = (level - first) / (second - first)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def ones_density(time, clock, bit, high, skip=32, count=256):
+    """Share of ones in bit, read at the falling clock edges after the first skip.
+
+    high is the logic level, so the threshold is high / 2. A bit within 20 % of the
+    swing of the threshold at a read is undecided.
+    """
+    edges = crossings(time, clock, high / 2, "fall")
+    if len(edges) < skip + count:
+        raise MeasureError(f"{len(edges)} falling clock edges, {skip + count} needed")
+    levels = np.interp(edges[skip:skip + count], time, bit)
+    undecided = np.abs(levels - high / 2) < 0.3 * high
+    if np.any(undecided):
+        raise MeasureError(f"the bit is undecided at {int(undecided.sum())} of {count} reads")
+    ones = int(np.count_nonzero(levels > high / 2))
+    return ones / count, ones
+
+
+def density_error(density, dc_input):
+    """Distance from the ideal ones-density (1 + x) / 2 of a DC input x in full scale."""
+    if not -1 <= dc_input <= 1:
+        raise MeasureError(f"dc_input {dc_input} lies outside full scale")
+    return abs(density - (1 + dc_input) / 2)
+
+
+def settled_cycles(samples, tolerance, spare=5):
+    """Samples taken from the first one on which every later sample stays within
+    tolerance of the last. At least spare samples must follow, or it is undecided."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < spare + 1 or not np.all(np.isfinite(samples)):
+        raise MeasureError(f"{samples.size} samples cannot show settling")
+    outside = np.nonzero(np.abs(samples - samples[-1]) > tolerance)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if samples.size - first < spare:
+        raise MeasureError("the run ends before it has stayed settled for "
+                           f"{spare} samples")
+    return first + 1
+
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Middlebrook's loop gain from the voltage and the current injection ratios."""
+    tv, ti = np.asarray(voltage_ratio), np.asarray(current_ratio)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain,
+    and that crossing's frequency. The loop gain is positive at low frequency."""
+    frequency, gain = np.asarray(frequency), np.asarray(gain)
+    magnitude = np.abs(gain)
+    if magnitude.size < 3 or not np.all(np.isfinite(gain)):
+        raise MeasureError("no usable loop gain")
+    if gain[0].real <= 0 or magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain at {frequency[0]:g} Hz is {gain[0]:.3g}, "
+                           "not a negative-feedback loop above unity")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below unity")
+    index = int(below[0])
+    phase = np.unwrap(np.angle(gain[:index + 1]))
+    share = (0 - np.log(magnitude[index - 1])) / (np.log(magnitude[index]) - np.log(magnitude[index - 1]))
+    crossing = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+    angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return 180 + math.degrees(angle), crossing
+
+
+def step_error(before, settled, sampled):
+    """Error of the sampled output against the settled one, in percent of the step."""
+    step = settled - before
+    if abs(step) < 1e-3:
+        raise MeasureError(f"the step of {step * 1e3:.3f} mV is too small to judge settling")
+    return 100 * abs(sampled - settled) / abs(step)
+
+
+# ---- Bench posts ---------------------------------------------------------------
+
+def post_modulator(folder):
+    time, (clock, bit) = read_columns(folder / "modulator.txt", 2)
+    density, ones = ones_density(time, clock, bit, environment_number("SIGNOFF_VDD_LOGIC"))
+    print(f"ones = {ones}")
+    print(f"density = {density:.6f}")
+    print(f"density_error = {density_error(density, environment_number('SIGNOFF_DC_INPUT')):.6f}")
+
+
+def post_vinv_startup(folder):
+    time, (phase, vinv) = read_columns(folder / "vinv_startup.txt", 2)
+    vdd = environment_number("SIGNOFF_VDD")
+    ends = crossings(time, phase, vdd / 2, "fall")
+    samples = np.interp(ends, time, vinv)
+    print(f"vinv_final = {samples[-1]:.6f}" if samples.size else "vinv_final = failed")
+    print(f"cycles = {settled_cycles(samples, 1e-3)}")
+
+
+def post_loop(folder):
+    """loop.txt holds, for p1, p2 and the Vinv replica, the real and imaginary parts of
+    the voltage and then the current injection ratio."""
+    frequency, parts = read_columns(folder / "loop.txt", 12)
+    margins = {}
+    for index, name in enumerate(("p1", "p2", "vinv")):
+        real_v, imag_v, real_i, imag_i = parts[4 * index:4 * index + 4]
+        gain = loop_gain(real_v + 1j * imag_v, real_i + 1j * imag_i)
+        margins[name], crossing = phase_margin(frequency, gain)
+        print(f"{name}_phase_margin_deg = {margins[name]:.3f}")
+        print(f"{name}_crossover_hz = {crossing:.6g}")
+    print(f"phase_margin_deg = {min(margins['p1'], margins['p2']):.3f}")
+    print(f"vinv_phase_margin_deg = {margins['vinv']:.3f}")
+
+
+POSTS = {"modulator": post_modulator, "vinv_startup": post_vinv_startup, "loop": post_loop}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in POSTS:
+        print(f"usage: measure.py {{{'|'.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        POSTS[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

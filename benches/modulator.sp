@@ -1,0 +1,42 @@
+fagusdelta modulator bench
+* ==========================================================================
+* modulator.sp            Whole modulator ones-density and power
+* ==========================================================================
+.include ../cells/modulator.spice
+.param speed=1 dc_input=0.25
+.param per={speed > 0.5 ? 3.125u : 50u}
+
+* ---- Supplies ----------------------------------------------------------------
+vdd    vdd       0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+
+* ---- Input, clock and speed through their drivers' impedance -------------------
+vin    drive     0 {vdd/2*(1+dc_input)}
+xrin   drive     vin      0 sky130_fd_pr__res_high_po_0p35 l=9
+vclk   clkdrive  0 pulse(0 {vdd} {per/4} 5n 5n {per/2-5n} {per})
+xrclk  clkdrive  clk      0 sky130_fd_pr__res_high_po_1p41 l=3
+vspeed spdrive   0 {speed*vdd}
+xrspd  spdrive   speed    0 sky130_fd_pr__res_high_po_1p41 l=3
+vperiod period   0 {per}
+
+xdut   vin clk speed bit_logic clk_logic vdd vdd_logic 0 modulator
+
+* ---- Decimator inputs --------------------------------------------------------
+xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
+xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
+
+* ---- 32 cycles to settle, 256 counted ------------------------------------------
+.save v(bit_logic) v(clk_logic) i(vdd) v(vdd) v(period)
+.tran 20n {288*per}
+
+.control
+set num_threads=1
+run
+let counted_from = 32*v(period)[0]
+let counted_to   = 288*v(period)[0]
+meas tran supply_current avg i(vdd) from=$&counted_from to=$&counted_to
+let power_uw = -supply_current*v(vdd)[0]*1e6
+print power_uw
+wrdata modulator.txt v(clk_logic) v(bit_logic)
+.endc
+.end

@@ -1,0 +1,35 @@
+fagusdelta vinv_startup bench
+* ==========================================================================
+* vinv_startup.sp         Vinv start-up from a supply ramp
+* ==========================================================================
+.include ../cells/modulator.spice
+.param speed=1
+.param per={speed > 0.5 ? 3.125u : 50u}
+.param ramp=5u
+
+* ---- Supplies ramp up together ----------------------------------------------------
+vdd    vdd       0 pwl(0 0 {ramp} {vdd})
+vlogic vdd_logic 0 pwl(0 0 {ramp} {vdd_logic})
+
+* ---- Input at a quarter of full scale, clock and speed through their drivers ------
+vin    drive     0 pwl(0 0 {ramp} {vdd*0.625})
+xrin   drive     vin      0 sky130_fd_pr__res_high_po_0p35 l=9
+vclk   clkdrive  0 pulse(0 {vdd} {per/4} 5n 5n {per/2-5n} {per})
+xrclk  clkdrive  clk      0 sky130_fd_pr__res_high_po_1p41 l=3
+vspeed spdrive   0 pwl(0 0 {ramp} {speed*vdd})
+xrspd  spdrive   speed    0 sky130_fd_pr__res_high_po_1p41 l=3
+
+xdut   vin clk speed bit_logic clk_logic vdd vdd_logic 0 modulator
+xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
+xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
+
+* Vinv is read at the end of each p1, when the top plate leaves it
+.save v(xdut.p1) v(xdut.vinv)
+.tran 20n {48*per}
+
+.control
+set num_threads=1
+run
+wrdata vinv_startup.txt v(xdut.p1) v(xdut.vinv)
+.endc
+.end

@@ -1,0 +1,44 @@
+* ==========================================================================
+* inverter_amp.spice      Sixteen-leg weak-inversion inverter amplifier
+* ==========================================================================
+* Every leg is the same cell, so the trip point does not move with speed.
+* Leg 1 has its source switches tied on; legs 2 to 16 follow speed.
+
+* ---- One leg ----------------------------------------------------------------
+.subckt inverter_leg in out on onb vdd vss
+* W 0.75 / 4.5, L 1: 29 dB at the top of the output range at fs 0.8 V 70 C;
+* narrow, so the gate capacitance stays near CH and the CDS residual small
+xmn out in  ns  vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=1   ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmp out in  ps  vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1    ad=1.31  as=1.31  pd=9.58 ps=9.58
+* source switches, 1 % of the leg's drop at fast_hot
+xsn ns  on  vss vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xsp ps  onb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9   l=0.35 ad=2.61  as=2.61  pd=18.58 ps=18.58
+.ends inverter_leg
+
+* ---- Amplifier ---------------------------------------------------------------
+.subckt inverter_amp in out speed vdd vss
+* speed inverter
+xmsn speedb speed vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsp speedb speed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+xleg1  in out vdd   vss    vdd vss inverter_leg
+xleg2  in out speed speedb vdd vss inverter_leg
+xleg3  in out speed speedb vdd vss inverter_leg
+xleg4  in out speed speedb vdd vss inverter_leg
+xleg5  in out speed speedb vdd vss inverter_leg
+xleg6  in out speed speedb vdd vss inverter_leg
+xleg7  in out speed speedb vdd vss inverter_leg
+xleg8  in out speed speedb vdd vss inverter_leg
+xleg9  in out speed speedb vdd vss inverter_leg
+xleg10 in out speed speedb vdd vss inverter_leg
+xleg11 in out speed speedb vdd vss inverter_leg
+xleg12 in out speed speedb vdd vss inverter_leg
+xleg13 in out speed speedb vdd vss inverter_leg
+xleg14 in out speed speedb vdd vss inverter_leg
+xleg15 in out speed speedb vdd vss inverter_leg
+xleg16 in out speed speedb vdd vss inverter_leg
+
+* estimated wire loads of the shared gate and drain rails
+cwire_in  in  vss 8f
+cwire_out out vss 8f
+.ends inverter_amp

@@ -1,0 +1,53 @@
+* ==========================================================================
+* vinv_ref.spice          Self-biased replica of the amplifier legs
+* ==========================================================================
+* Sixteen legs drawn like the amplifier's, with the same speed switching, so
+* the replica leaks like the amplifier in slow mode at fast_hot as well.
+
+* ---- One replica leg ---------------------------------------------------------
+.subckt vinv_leg in out on onb vdd vss
+* same devices as inverter_leg
+xmn out  in   ns  vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=1   ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmp out  in   ps  vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1    ad=1.31  as=1.31  pd=9.58 ps=9.58
+xsn ns   on   vss vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xsp ps   onb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9   l=0.35 ad=2.61  as=2.61  pd=18.58 ps=18.58
+.ends vinv_leg
+
+* ---- Reference ---------------------------------------------------------------
+.subckt vinv_ref vinv speed vdd vss
+xmsn speedb speed vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsp speedb speed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+xleg1  vinv vinv vdd   vss    vdd vss vinv_leg
+xleg2  vinv vinv speed speedb vdd vss vinv_leg
+xleg3  vinv vinv speed speedb vdd vss vinv_leg
+xleg4  vinv vinv speed speedb vdd vss vinv_leg
+xleg5  vinv vinv speed speedb vdd vss vinv_leg
+xleg6  vinv vinv speed speedb vdd vss vinv_leg
+xleg7  vinv vinv speed speedb vdd vss vinv_leg
+xleg8  vinv vinv speed speedb vdd vss vinv_leg
+xleg9  vinv vinv speed speedb vdd vss vinv_leg
+xleg10 vinv vinv speed speedb vdd vss vinv_leg
+xleg11 vinv vinv speed speedb vdd vss vinv_leg
+xleg12 vinv vinv speed speedb vdd vss vinv_leg
+xleg13 vinv vinv speed speedb vdd vss vinv_leg
+xleg14 vinv vinv speed speedb vdd vss vinv_leg
+xleg15 vinv vinv speed speedb vdd vss vinv_leg
+xleg16 vinv vinv speed speedb vdd vss vinv_leg
+
+* hold capacitor, 1 pF in ten units: 50 fC of sampling charge is a 50 mV kick
+* that the legs recover within a fast-mode phase at slow_cold
+xchold1  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold2  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold3  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold4  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold5  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold6  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold7  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold8  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold9  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xchold10 vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* estimated wire load of the vinv rail to the integrator
+cwire_vinv vinv vss 20f
+.ends vinv_ref

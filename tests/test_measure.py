@@ -1,0 +1,235 @@
+# ==========================================================================
+# test_measure.py         Known answers for the bench measurements
+# ==========================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+
+def write_table(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def clocked_bits(bits, high=1.8, period=1e-6, points=40):
+    """A clock and a bit stream that changes a quarter period after each rising edge."""
+    time = np.arange(len(bits) * points) * period / points
+    phase = (time / period) % 1
+    clock = np.where(phase < 0.5, high, 0.0)
+    index = np.minimum(((time - period / 4) // period).astype(int), len(bits) - 1)
+    bit = np.where(index >= 0, np.array(bits)[np.maximum(index, 0)] * high, 0.0)
+    return time, clock, bit
+
+
+# ---- Crossings ----------------------------------------------------------------
+
+def test_crossings_find_each_edge_by_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossings(time, signal, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, signal, 0.25, "fall") == pytest.approx([1.75, 3.75])
+
+
+# ---- Ones-density ---------------------------------------------------------------
+
+def test_density_counts_ones_after_the_skipped_cycles():
+    bits = [1] * 32 + [1, 0, 0, 0] * 64
+    time, clock, bit = clocked_bits(bits + [0])
+    density, ones = measure.ones_density(time, clock, bit, 1.8)
+    assert ones == 64
+    assert density == pytest.approx(0.25)
+
+
+def test_density_reads_at_the_falling_edge_not_the_rising_one():
+    # The bit changes a quarter period after each rising edge, so a read at the
+    # rising edge would see the previous cycle's bit, shifted by one.
+    bits = [0] * 32 + [1] * 128 + [0] * 128
+    time, clock, bit = clocked_bits(bits + [1])
+    density, _ = measure.ones_density(time, clock, bit, 1.8)
+    assert density == pytest.approx(0.5)
+
+
+def test_density_fails_on_a_short_run():
+    time, clock, bit = clocked_bits([1, 0] * 100)
+    with pytest.raises(measure.MeasureError, match="falling clock edges"):
+        measure.ones_density(time, clock, bit, 1.8)
+
+
+def test_density_fails_on_an_undecided_bit():
+    bits = [1, 0] * 150
+    time, clock, bit = clocked_bits(bits)
+    bit = np.full_like(bit, 0.9)
+    with pytest.raises(measure.MeasureError, match="undecided"):
+        measure.ones_density(time, clock, bit, 1.8)
+
+
+@pytest.mark.parametrize("density, dc_input, error", [(0.625, 0.25, 0.0), (0.6, 0.25, 0.025),
+                                                      (0.65, 0.25, 0.025), (0.1, -0.8, 0.0)])
+def test_density_error_is_the_distance_from_ideal(density, dc_input, error):
+    assert measure.density_error(density, dc_input) == pytest.approx(error)
+
+
+def test_density_error_has_the_sign_of_the_input():
+    # A swapped sign would read 0.375 as ideal for +0.25 full scale.
+    assert measure.density_error(0.375, 0.25) == pytest.approx(0.25)
+
+
+def test_density_error_refuses_an_input_outside_full_scale():
+    with pytest.raises(measure.MeasureError):
+        measure.density_error(0.5, 1.5)
+
+
+# ---- Settling in cycles -------------------------------------------------------------
+
+def test_settled_cycles_counts_to_the_last_sample_outside():
+    samples = [0.0, 0.2, 0.39, 0.3995, 0.4001, 0.4003, 0.3999, 0.4, 0.4, 0.4, 0.4]
+    assert measure.settled_cycles(samples, 1e-3) == 4
+
+
+def test_settled_cycles_sees_a_late_excursion():
+    samples = [0.4] * 4 + [0.41] + [0.4] * 6
+    assert measure.settled_cycles(samples, 1e-3) == 6
+
+
+def test_settled_cycles_is_undecided_at_the_end_of_a_run():
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        measure.settled_cycles([0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7], 1e-3)
+
+
+# ---- Loop gain and phase margin ---------------------------------------------------
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(0, 9, 901)
+    loop = two_pole(frequency, 1000, 1e3, 1e6)
+    margin, crossing = measure.phase_margin(frequency, loop)
+    # |T| = 1 where w^2 (1 + w^2/w2^2) = (1000 w1)^2, near 786 kHz
+    w = 2 * np.pi * crossing
+    assert abs(1000 / ((1 + 1j * w / (2 * np.pi * 1e3)) * (1 + 1j * w / (2 * np.pi * 1e6)))) == pytest.approx(1, abs=0.01)
+    expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert 50 < margin < 54
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(0, 9, 200)
+    with pytest.raises(measure.MeasureError, match="negative-feedback"):
+        measure.phase_margin(frequency, -two_pole(frequency, 100, 1e3, 1e6))
+
+
+def test_phase_margin_refuses_a_loop_that_never_crosses():
+    frequency = np.logspace(0, 3, 50)
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.phase_margin(frequency, two_pole(frequency, 100, 1e6, 1e7))
+
+
+def test_loop_gain_from_both_injections():
+    # Driver of gain a into a load whose impedance ratio to the driver's output is r:
+    # the voltage injection reads a + r, the current injection (1 + a) / r, and the
+    # loop gain is a / (1 + r).
+    a, r = 20.0, 0.5
+    assert measure.loop_gain(a + r, (1 + a) / r) == pytest.approx(a / (1 + r))
+    assert measure.loop_gain((1 + a) / r, a + r) == pytest.approx(a / (1 + r))
+
+
+# ---- Step error ---------------------------------------------------------------------
+
+def test_step_error_in_percent_of_the_step():
+    assert measure.step_error(0.40, 0.50, 0.499) == pytest.approx(1.0)
+    assert measure.step_error(0.50, 0.40, 0.401) == pytest.approx(1.0)
+
+
+def test_step_error_refuses_a_step_too_small_to_judge():
+    with pytest.raises(measure.MeasureError):
+        measure.step_error(0.4, 0.4002, 0.4001)
+
+
+# ---- Files ----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_columns(tmp_path / "none.txt", 2)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "bad.txt").write_text("0 1 0 x\n1 2 1 y\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "bad.txt", 2)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    write_table(tmp_path / "short.txt", np.arange(4.0), np.arange(4.0))
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_columns(tmp_path / "short.txt", 2)
+
+
+def run_post(name, folder, **environment):
+    import os
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), **environment)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), name],
+                          env=env, capture_output=True, text=True)
+
+
+def test_modulator_post_prints_the_density_error(tmp_path):
+    time, clock, bit = clocked_bits([1] * 32 + [1, 1, 1, 0] * 64 + [0])
+    write_table(tmp_path / "modulator.txt", time, clock, bit)
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
+    assert done.returncode == 0, done.stderr
+    assert "density = 0.750000" in done.stdout
+    assert "density_error = 0.125000" in done.stdout
+
+
+def test_modulator_post_fails_without_its_input(tmp_path):
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
+    assert done.returncode != 0
+    assert "error:" in done.stderr
+
+
+def test_modulator_post_fails_without_its_parameter(tmp_path):
+    time, clock, bit = clocked_bits([1, 0] * 150)
+    write_table(tmp_path / "modulator.txt", time, clock, bit)
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD_LOGIC="1.8")
+    assert done.returncode != 0
+
+
+def test_vinv_post_counts_cycles_at_the_end_of_p1(tmp_path):
+    period, points = 1e-6, 40
+    time = np.arange(30 * points) * period / points
+    phase = np.where((time / period) % 1 < 0.5, 0.85, 0.0)
+    cycle = (time // period).astype(int)
+    # 20 mV short after each cycle until cycle 6, then settled
+    vinv = 0.45 - np.where(cycle < 6, 0.02 * (6 - cycle), 0.0)
+    write_table(tmp_path / "vinv_startup.txt", time, phase, vinv)
+    done = run_post("vinv_startup", tmp_path, SIGNOFF_VDD="0.85")
+    assert done.returncode == 0, done.stderr
+    assert "cycles = 7" in done.stdout
+
+
+def test_loop_post_prints_the_lower_integrator_margin(tmp_path):
+    frequency = np.logspace(2, 10, 161)
+    vectors = []
+    for first in (1e3, 3e3, 1e2):
+        loop = two_pole(frequency, 50, first, 1e6)
+        # current injection ratio taken as very large, so the voltage ratio is the loop gain
+        vectors += [loop.real, loop.imag, np.full_like(frequency, 1e12), np.zeros_like(frequency)]
+    write_table(tmp_path / "loop.txt", frequency, *vectors)
+    done = run_post("loop", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    p1, p2 = float(values["p1_phase_margin_deg"]), float(values["p2_phase_margin_deg"])
+    assert p1 != p2
+    assert float(values["phase_margin_deg"]) == pytest.approx(min(p1, p2))

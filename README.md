@@ -1,0 +1,58 @@
+# fagusdelta
+
+fagusdelta is a first-order switched-capacitor delta-sigma modulator for the always-on
+sensor channel of an imaging chip, in SKY130. It runs from a 0.8 V to 0.9 V supply over
+0 °C to 70 °C, takes a ratiometric input with full scale ±VDD/2 about mid-supply, and
+hands its bitstream and clock to a sinc² decimator in the 1.8 V logic domain. A speed pin
+selects one amplifier leg at a 20 kHz clock (78.125 Hz band) or sixteen legs at 320 kHz
+(1.25 kHz band).
+
+The integrator is a correlated-double-sampling (CDS) integrator around an inverter
+amplifier in weak inversion. It has no tail current, so CS and CH sample the
+amplifier's own input error in p1 and cancel it in p2, and the integrator leaks as 1/A²
+rather than 1/A.
+
+```
+           vdd domain (0.8 V to 0.9 V)                                  vdd_logic domain (1.8 V)
+ vin ─R─► integrator ──out──► comparator ──bit──┬──► level_shifter ──bit_logic──► decimator ──► data[14:0]
+          │  ▲   ▲  (inverter_amp, CS CF CT CH)  │                                   ▲  (sinc², OSR 128)  valid
+          │  │   └──dac◄── dac ◄─────────────────┘                                   │
+          │  └──vinv◄── vinv_ref                                                     │
+ clk ─R─► clock_gen ──p1 p2 (and early, inverted copies)──► integrator, comparator   │
+          └─────────────────────────────────────────────► level_shifter ──clk_logic─┘
+ speed ─► inverter_amp, vinv_ref (legs 2 to 16)                rst_n ─► decimator
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands serve on a fresh machine with the tools of the `chip` image (ngspice 45,
+the sky130A kit under `$PDK_ROOT`, and `signoff`):
+
+| Command | What it does |
+|---|---|
+| `make signoff` | The main job: every bench at every corner, mismatch samples and planted faults, judged by `signoff run signoff/fagusdelta.toml`. |
+| `make test` | The project's own tests (pytest): the bench measurements against signals with known answers. `.ci/run` calls it. |
+
+`make sim BENCH=amp CORNER=slow_cold` runs one bench at one corner while designing, and
+`make crossings` runs the short benches at the skewed and mixed corners outside CI.
+`pip install -r requirements.txt` brings the pinned Python packages.
+
+The project needs `signoff`, the sign-off command installed on the machine. It runs the
+benches at the typical, slow_cold and fast_hot corners, holds every figure to the
+specification's limits, and ends in one verdict line. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`, which
+`.ci/run` prints.
+
+## Layout of the project
+
+| Folder | Content |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit a block, and `modulator.spice` above them |
+| `benches/` | ngspice benches, their measurement code (`measure.py`) and the device tables (`gmid/`) |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Tests of the measurement code; planted faults in `tests/faults/` |
+| `doc/` | Datasheet, design review, design notes and plots |
