@@ -39,6 +39,8 @@ set num_threads=1
 op
 let value = v(period)
 set per = "$&value"
+let value = v(period)/500
+set tstep = "$&value"
 * p2 ends where p2e starts to fall. The output is read 5 ns earlier, ahead of
 * the clock edge that reaches it through the phase lines a nanosecond before.
 let value = 0.9*v(vdd)
@@ -52,7 +54,7 @@ foreach level 0.45 0.50
   reset
   let value = $per*33
   set stop = "$&value"
-  tran 20n $stop
+  tran $tstep $stop
   let value = $per*31.125
   meas tran cut when v(xdut.p2e)=$high fall=1 td=$&value
   let value = cut - 5n
@@ -77,7 +79,7 @@ foreach level 0.45 0.50
     reset
     let value = $per*($first + 10.25)
     set stop = "$&value"
-    tran 20n $stop
+    tran $tstep $stop
     let value = $per*($first + 0.125)
     meas tran cut when v(xdut.p2e)=$high fall=1 td=$&value
     let value = cut - 5n

@@ -93,9 +93,9 @@ def density_error(density, dc_input):
     return abs(density - (1 + dc_input) / 2)
 
 
-def settled_cycles(samples, tolerance, spare=5):
-    """Samples taken from the first one on which every later sample stays within
-    tolerance of the last. At least spare samples must follow, or it is undecided."""
+def settled_index(samples, tolerance, spare=5):
+    """Index of the first sample from which every later one stays within tolerance
+    of the last. At least spare samples must follow, or it is undecided."""
     samples = np.asarray(samples, dtype=float)
     if samples.size < spare + 1 or not np.all(np.isfinite(samples)):
         raise MeasureError(f"{samples.size} samples cannot show settling")
@@ -104,7 +104,18 @@ def settled_cycles(samples, tolerance, spare=5):
     if samples.size - first < spare:
         raise MeasureError("the run ends before it has stayed settled for "
                            f"{spare} samples")
-    return first + 1
+    return first
+
+
+def settled_cycles(times, samples, tolerance):
+    """Clock cycles from time zero (power-up) to the first settled sample, counting
+    the cycle that holds it. The period is the median spacing of the samples."""
+    times = np.asarray(times, dtype=float)
+    first = settled_index(samples, tolerance)
+    period = float(np.median(np.diff(times)))
+    if not period > 0:
+        raise MeasureError("the samples have no clock period")
+    return int(math.ceil(times[first] / period - 1e-9))
 
 
 def loop_gain(voltage_ratio, current_ratio):
@@ -158,7 +169,7 @@ def post_vinv_startup(folder):
     ends = crossings(time, phase, vdd / 2, "fall")
     samples = np.interp(ends, time, vinv)
     print(f"vinv_final = {samples[-1]:.6f}" if samples.size else "vinv_final = failed")
-    print(f"cycles = {settled_cycles(samples, 1e-3)}")
+    print(f"cycles = {settled_cycles(ends, samples, 1e-3)}")
 
 
 def post_loop(folder):

@@ -25,7 +25,7 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
 * Vinv is read at the end of each p1, when the top plate leaves it
 .save v(xdut.p1) v(xdut.vinv)
-.tran 20n {48*per}
+.tran {per/1000} {48*per}
 
 .control
 set num_threads=1

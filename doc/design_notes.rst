@@ -83,3 +83,26 @@ Middlebrook's formula returns a/(1 + r). A unit test holds that identity.
 
 With 1 GH inductors the loop gain at 1 Hz was set by the inductor path. Fix: 1e15 H and
 a sweep from 100 Hz.
+
+4 Simulation
+============
+
+4.1 Whole-circuit runs took 38 minutes in slow mode
+---------------------------------------------------
+
+The first modulator bench asked for 20 ns print steps, and ngspice takes the smaller of
+the print step and a fiftieth of the run as its largest internal step. In slow mode that
+forced 2,500 steps a clock cycle, and ten cycles took 79 s (38 minutes for 288). Fix: the
+step is tied to the clock period in every whole-circuit deck.
+
+4.2 Coarse steps flipped the comparator's hold latch
+----------------------------------------------------
+
+With a largest step of a fiftieth or a hundredth of the period, 288-cycle runs at
+mid-scale showed runs of four or five equal bits and 0011 patterns, which a working
+first-order loop cannot make, and the density error moved between 0.02 and 0.07 from one
+step setting to the next. A run with 3 ns steps held the hold latch through every p2, and
+its output steps give a density of 0.5025 at mid-scale. ngspice's default truncation
+tolerance (trtol = 7) lets a step straddle the internal clock edges. Fix: trtol = 1 for
+every simulation, set once in the sign-off configuration; 60-cycle runs with it then gave
+the same output steps as the 3 ns run (implied density 0.5026).

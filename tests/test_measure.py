@@ -91,19 +91,27 @@ def test_density_error_refuses_an_input_outside_full_scale():
 
 # ---- Settling in cycles -------------------------------------------------------------
 
-def test_settled_cycles_counts_to_the_last_sample_outside():
+def test_settled_index_finds_the_last_sample_outside():
     samples = [0.0, 0.2, 0.39, 0.3995, 0.4001, 0.4003, 0.3999, 0.4, 0.4, 0.4, 0.4]
-    assert measure.settled_cycles(samples, 1e-3) == 4
+    assert measure.settled_index(samples, 1e-3) == 3
 
 
-def test_settled_cycles_sees_a_late_excursion():
+def test_settled_index_sees_a_late_excursion():
     samples = [0.4] * 4 + [0.41] + [0.4] * 6
-    assert measure.settled_cycles(samples, 1e-3) == 6
+    assert measure.settled_index(samples, 1e-3) == 5
 
 
-def test_settled_cycles_is_undecided_at_the_end_of_a_run():
+def test_settled_index_is_undecided_at_the_end_of_a_run():
     with pytest.raises(measure.MeasureError, match="ends before"):
-        measure.settled_cycles([0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7], 1e-3)
+        measure.settled_index([0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7], 1e-3)
+
+
+def test_settled_cycles_count_from_power_up_not_from_the_first_sample():
+    # The first two clock cycles give no sample (the supply is still ramping), so the
+    # first sample closes cycle 3; settling on the fourth sample is cycle 6.
+    times = (np.arange(12) + 2.5) * 1e-6
+    samples = [0.3, 0.35, 0.38, 0.4] + [0.4] * 8
+    assert measure.settled_cycles(times, samples, 1e-3) == 6
 
 
 # ---- Loop gain and phase margin ---------------------------------------------------
