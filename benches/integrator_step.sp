@@ -4,7 +4,7 @@ fagusdelta integrator_step bench
 * ==========================================================================
 * The whole modulator runs from power-up so that the integrator sits in its
 * working range. One run keeps the clock going; in the others, cycle 30 or
-* cycle 31 is stretched, with p1 and p2 each ten half-periods
+* cycle 31 is stretched, with p1 and p2 each three half-periods
 * long, so that the output reaches its settled value. The step error is the
 * normal run's output at the end of p2 against that settled value, as a share
 * of the step. Two cycles in a row sample the input after the DAC left the
@@ -12,7 +12,7 @@ fagusdelta integrator_step bench
 .include ../cells/modulator.spice
 .param speed=1
 .param per={speed > 0.5 ? 3.125u : 50u}
-.param level=0.45 stretched=0 first=30 stretch=10
+.param level=0.45 stretched=0 first=30 stretch=3
 
 * ---- Supplies ----------------------------------------------------------------
 vdd    vdd       0 {vdd}
@@ -77,7 +77,7 @@ foreach level 0.45 0.50
     alterparam stretched = 1
     alterparam first = $first
     reset
-    let value = $per*($first + 10.25)
+    let value = $per*($first + 3.25)
     set stop = "$&value"
     tran $tstep $stop
     let value = $per*($first + 0.125)

@@ -125,23 +125,27 @@ def loop_gain(voltage_ratio, current_ratio):
 
 
 def phase_margin(frequency, gain):
-    """Phase margin in degrees at the first unity crossing of a complex loop gain,
-    and that crossing's frequency. The loop gain is positive at low frequency."""
+    """Phase margin in degrees at the unity crossing above the loop gain's peak, and
+    that crossing's frequency. Leakage can pull the loop gain down at the low end of a
+    sweep, so the phase is unwrapped from the peak, where a negative-feedback loop has a
+    positive real part."""
     frequency, gain = np.asarray(frequency), np.asarray(gain)
     magnitude = np.abs(gain)
     if magnitude.size < 3 or not np.all(np.isfinite(gain)):
         raise MeasureError("no usable loop gain")
-    if gain[0].real <= 0 or magnitude[0] <= 1:
-        raise MeasureError(f"the loop gain at {frequency[0]:g} Hz is {gain[0]:.3g}, "
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1 or gain[peak].real <= 0:
+        raise MeasureError(f"the loop gain at its peak ({frequency[peak]:g} Hz) is {gain[peak]:.3g}, "
                            "not a negative-feedback loop above unity")
-    below = np.nonzero(magnitude < 1)[0]
+    below = np.nonzero(magnitude[peak:] < 1)[0]
     if below.size == 0:
         raise MeasureError("the loop gain never falls below unity")
-    index = int(below[0])
-    phase = np.unwrap(np.angle(gain[:index + 1]))
+    index = peak + int(below[0])
+    phase = np.unwrap(np.angle(gain[peak:index + 1]))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     share = (0 - np.log(magnitude[index - 1])) / (np.log(magnitude[index]) - np.log(magnitude[index - 1]))
     crossing = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
-    angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    angle = phase[-2] + share * (phase[-1] - phase[-2])
     return 180 + math.degrees(angle), crossing
 
 

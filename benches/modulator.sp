@@ -27,7 +27,7 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
 * ---- 32 cycles to settle, 256 counted ------------------------------------------
 .save v(bit_logic) v(clk_logic) i(vdd) v(vdd) v(period)
-.tran {per/1000} {288*per}
+.tran {per/200} {288*per}
 
 .control
 set num_threads=1

@@ -66,10 +66,67 @@ ratio.
 
 Fix: the reference is a full sixteen-leg replica with the same speed switching.
 
-3 Benches
+3 Comparator, clock generator and level shifter
+===============================================
+
+Each was first cut in its own bench at the three corners and the crossings before it
+joined the modulator.
+
+3.1 Auto-zero injection gave +7.5 mV offset
+-------------------------------------------
+
+The first auto-zero transmission gate (1 um) put its charge on the preamplifier input,
++7.5 mV at typical and +8 mV at fast_hot. Fix: a smaller gate with half-size dummies
+clocked the other way, within 2 mV at all three corners.
+
+3.2 A sample switch gave 17 mV of hysteresis
+--------------------------------------------
+
+A switch that carried the preamplifier output onto the latch node shared the last
+decision back at the start of p2, and the preamplifier output recovered slowly at
+slow_cold. Fix: a clocked copy of the preamplifier drives the latch, so the preamplifier
+output sees gates only.
+
+3.3 Low-threshold pfet leakage gave -23 mV at fast_hot
+------------------------------------------------------
+
+An off pfet of L 0.35 um with its source at vdd leaks 89 nA at ff 70 C (200 nA at fs
+70 C). Fix: the far-plate rail pfet at L 1, input pfets touching only one far plate, and a
+short pair that joins the far plates.
+
+3.4 The auto-zero pfet re-zeroed the input in p2 at fs, 0.8 V, 70 C
+--------------------------------------------------------------------
+
+With L 0.35 and then 0.5 um it leaked enough over a 25 us phase at 20 kHz to move the
+threshold by more than 30 mV. Fix: 1.26/0.75 um; L 1 um made the auto-zero loop ring at
+slow_cold, so the margin is narrow on both sides.
+
+3.5 Early-to-late lead of the clock generator
+---------------------------------------------
+
+Four light inverters between the early and late taps gave a lead of 0.6 to 2.5 ns.
+Fix: the late taps follow one delay stage of L 2 um, a lead of 6.3 ns (fast_hot) to
+26.7 ns (slow_cold).
+
+3.6 Leakage of the clock generator and the level shifter
+--------------------------------------------------------
+
+Low-threshold pfets at L 0.35 um leak about 150 nA/um at ff 70 C, 3.7 uA in the clock
+generator. Fix: every pfet at L 0.5 um (0.40 uA). The level shifter's input inverter pfet
+went to L 1 um and its pull-downs to L 0.25 um, 2 nA from vdd at fast_hot.
+
+3.7 The copy inverter took the latch during the hold
+------------------------------------------------------
+
+In whole-circuit runs the hold latch sometimes followed the latch node when the copy
+inverter took it at the start of p2. Fix: the copy inverter is enabled by p2 and by its
+delayed copy in series, so it takes the latch only after the hold has closed. Runs at 100
+steps a period still showed occasional 0011 patterns at mid-scale afterwards (see 5.2).
+
+4 Benches
 =========
 
-3.1 The loop bench read a phase margin of 272 degrees
+4.1 The loop bench read a phase margin of 272 degrees
 -----------------------------------------------------
 
 The current-injection ratio was taken with the wrong sign, so the loop gain's phase rose
@@ -78,16 +135,16 @@ Ti = ix/iy (both currents leaving the injection node, x on the amplifier side), 
 of gain a into a load of relative impedance r gives Tv = a + r and Ti = (1 + a)/r, and
 Middlebrook's formula returns a/(1 + r). A unit test holds that identity.
 
-3.2 The DC-bias inductors disturbed the low end of the sweep
+4.2 The DC-bias inductors disturbed the low end of the sweep
 ------------------------------------------------------------
 
 With 1 GH inductors the loop gain at 1 Hz was set by the inductor path. Fix: 1e15 H and
 a sweep from 100 Hz.
 
-4 Simulation
+5 Simulation
 ============
 
-4.1 Whole-circuit runs took 38 minutes in slow mode
+5.1 Whole-circuit runs took 38 minutes in slow mode
 ---------------------------------------------------
 
 The first modulator bench asked for 20 ns print steps, and ngspice takes the smaller of
@@ -95,14 +152,28 @@ the print step and a fiftieth of the run as its largest internal step. In slow m
 forced 2,500 steps a clock cycle, and ten cycles took 79 s (38 minutes for 288). Fix: the
 step is tied to the clock period in every whole-circuit deck.
 
-4.2 Coarse steps flipped the comparator's hold latch
+5.2 Coarse steps flipped the comparator's hold latch
 ----------------------------------------------------
 
 With a largest step of a fiftieth or a hundredth of the period, 288-cycle runs at
-mid-scale showed runs of four or five equal bits and 0011 patterns, which a working
+mid-scale in fast mode at typical showed runs of four to eight equal bits, which a working
 first-order loop cannot make, and the density error moved between 0.02 and 0.07 from one
-step setting to the next. A run with 3 ns steps held the hold latch through every p2, and
-its output steps give a density of 0.5025 at mid-scale. ngspice's default truncation
-tolerance (trtol = 7) lets a step straddle the internal clock edges. Fix: trtol = 1 for
-every simulation, set once in the sign-off configuration; 60-cycle runs with it then gave
-the same output steps as the 3 ns run (implied density 0.5026).
+step setting to another (trapezoidal and Gear integration, trtol 1 and 7, chgtol 1e-14
+to 1e-16 were tried). In one such event the hold latch and the latch node flipped within
+one 4 ns step while both hold inputs stayed high. With steps of a thousandth of the period
+(3 ns in fast mode) the same input gave 129 ones of 256 (density error 0.004), with either
+integration method, and a 60-cycle run gave output steps of +0.1023 V and -0.1013 V, a
+density of 0.5025 by charge balance.
+
+A whole-circuit run of 288 cycles at a thousandth of the period took over 16 CPU minutes
+in either mode with eight runs sharing the machine, which puts the 34 whole-circuit runs
+of sign-off well past the CI time. The density decks therefore step at most a two-hundredth
+of the period, and the hold-latch flips stay in their figures. This is open: the hold latch
+must be made to hold at coarse steps, or its flips shown to be real and the latch mended.
+The integrator step bench steps at a five-hundredth and the Vinv start-up bench at a
+thousandth of the period, since they are short.
+
+5.3 CPU time of the whole-circuit runs
+--------------------------------------
+
+RUN_TIMES

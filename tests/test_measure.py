@@ -133,6 +133,18 @@ def test_phase_margin_of_a_two_pole_loop():
     assert 50 < margin < 54
 
 
+def test_phase_margin_reads_above_a_leaky_low_end():
+    # A leakage path makes the loop gain fall below unity at the low end of the sweep;
+    # the margin is still read at the crossing above the peak.
+    frequency = np.logspace(1, 9, 801)
+    s = 2j * np.pi * frequency
+    leaky = two_pole(frequency, 1000, 1e3, 1e6) * s / (s + 2 * np.pi * 30)
+    margin, crossing = measure.phase_margin(frequency, leaky)
+    reference, at = measure.phase_margin(frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    assert crossing == pytest.approx(at, rel=1e-3)
+    assert margin == pytest.approx(reference, abs=0.2)
+
+
 def test_phase_margin_refuses_positive_feedback():
     frequency = np.logspace(0, 9, 200)
     with pytest.raises(measure.MeasureError, match="negative-feedback"):

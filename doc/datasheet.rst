@@ -1,0 +1,119 @@
+=======================
+fagusdelta datasheet
+=======================
+
+1 Description
+=============
+
+fagusdelta is a single-ended first-order switched-capacitor delta-sigma modulator in
+SKY130 for an always-on sensor channel. It runs from 0.8 V to 0.9 V over 0 °C to 70 °C.
+The input is ratiometric: full scale is ±VDD/2 about VDD/2, so the ideal ones-density is
+vin/VDD. The bitstream and its clock are level-shifted into a 1.8 V domain for a sinc²
+decimator.
+
+The integrator is a correlated-double-sampling integrator around an inverter amplifier
+of sixteen identical legs of low-threshold devices in weak inversion. In p1, CS samples
+vin against Vinv while CT closes the amplifier round its own output and CH stores the
+amplifier's input error. In p2, CH sits in series with the amplifier input, so that error
+cancels, and CS dumps its charge into CF, which has no switch in series.
+
+2 Ports
+=======
+
+The ports of the modulator (``cells/modulator.spice``) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - Direction
+     - Description
+   * - vdd, vss
+     - analog
+     - supply
+     - 0.8 V to 0.9 V and ground
+   * - vdd_logic
+     - logic
+     - supply
+     - 1.8 V
+   * - vin
+     - vdd
+     - in
+     - Analog input, 0 to VDD, sampled onto CS
+   * - clk
+     - vdd
+     - in
+     - 20 kHz or 320 kHz, 50 % duty
+   * - speed
+     - vdd
+     - in
+     - 0 for one amplifier leg, 1 for sixteen; static
+   * - bit_logic, clk_logic
+     - vdd_logic
+     - out
+     - Bitstream and clock, level-shifted; bit_logic is read on the falling edge of clk_logic
+
+3 Operating modes
+=================
+
+The speed pin selects one of the two modes below. A change of speed takes effect at the
+next clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - speed
+     - Clock
+     - Amplifier and reference legs
+     - Band (OSR 128)
+   * - Slow
+     - 0
+     - 20 kHz
+     - 1
+     - 78.125 Hz
+   * - Fast
+     - 1
+     - 320 kHz
+     - 16
+     - 1.25 kHz
+
+4 Blocks
+========
+
+Each block is one hand-written subcircuit in ``cells/``, with the reason for each size
+beside the device. The main sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Content
+   * - inverter_amp
+     - 16 legs, each nfet_01v8_lvt 0.75/1 um and pfet_01v8_lvt 4.5/1 um with source
+       switches; leg 1 always on. L of 1 um from the gain at the top of the output range
+       at fast_hot (``doc/plots/gmid_tables.png``, made by ``benches/gmid/gmid_tables.py``).
+   * - integrator
+     - CS 100 fF, CF 400 fF, CH = CT = 400 fF, all cap_mim_m3_1 units of 100 fF. Input and
+       DAC switches are transmission gates of 20/0.15 um and 20/0.35 um; switches at Vinv
+       nodes pair a 10/1 um nfet with a 10/0.35 um pfet; the one switch on the amplifier
+       gate is 3 um with a half-size dummy.
+   * - vinv_ref
+     - 16 replica legs switched like the amplifier's, and a 1 pF hold capacitor.
+   * - comparator
+     - Auto-zeroed inverter preamplifier whose input capacitor pair samples VDD/2 from two
+       equal 10 fF MIM units, clocked copy stage, regenerative latch and NAND hold latch.
+   * - dac
+     - Two inverters; the second drives the CS bottom plate.
+   * - clock_gen
+     - Cross-coupled NAND non-overlap generator, delay stages of L 2 um, early and late
+       taps, two-stage drivers.
+   * - level_shifter
+     - Cross-coupled 1.8 V pfets (0.42/2 um) with nfet_01v8_lvt pull-downs (2/0.25 um);
+       two instances carry bit and clk.
+
+5 Results
+=========
+
+RESULTS_SECTION
