@@ -109,12 +109,21 @@ def settled_index(samples, tolerance, spare=5):
 
 def settled_cycles(times, samples, tolerance):
     """Clock cycles from time zero (power-up) to the first settled sample, counting
-    the cycle that holds it. The period is the median spacing of the samples."""
+    the cycle that holds it. The period is the median spacing of the samples. A run
+    that never settles gives one cycle more than it lasted, which is decided: the
+    true figure is at least that."""
     times = np.asarray(times, dtype=float)
-    first = settled_index(samples, tolerance)
+    if times.size < 2:
+        raise MeasureError(f"{times.size} samples cannot show settling")
     period = float(np.median(np.diff(times)))
     if not period > 0:
         raise MeasureError("the samples have no clock period")
+    try:
+        first = settled_index(samples, tolerance)
+    except MeasureError as error:
+        if "ends before" not in str(error):
+            raise
+        return int(math.ceil(times[-1] / period - 1e-9)) + 1
     return int(math.ceil(times[first] / period - 1e-9))
 
 

@@ -6,7 +6,7 @@
 
 * ---- One leg ----------------------------------------------------------------
 .subckt inverter_leg in out on onb vdd vss
-* W 0.75 / 4.5, L 1: 29 dB at the top of the output range at fs 0.8 V 70 C;
+* W 0.75 / 4.5, L 1: 28 dB at the top of the output range at fs 0.8 V 70 C;
 * narrow, so the gate capacitance stays near CH and the CDS residual small
 xmn out in  ns  vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=1   ad=0.218 as=0.218 pd=2.08 ps=2.08
 xmp out in  ps  vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1    ad=1.31  as=1.31  pd=9.58 ps=9.58

@@ -116,4 +116,63 @@ beside the device. The main sizes are listed below.
 5 Results
 =========
 
-RESULTS_SECTION
+The results below come from the sign-off run of these sources on 2026-12-21
+(``signoff run signoff/fagusdelta.toml``), on the schematic netlists with estimated wire
+loads. No layout is extracted yet. Each figure is the worst over the typical, slow_cold
+and fast_hot corners unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Status
+   * - Amplifier DC gain, one leg and sixteen legs
+     - ≥ 26 dB
+     - 29.97 dB and 29.59 dB (fast_hot)
+     - met
+   * - Integrator loop phase margin, one leg and sixteen legs
+     - ≥ 60°
+     - 95.8° and 72.2° (slow_cold)
+     - met
+   * - Vinv loop phase margin
+     - ≥ 60°
+     - 91.2° (slow_cold)
+     - met
+   * - Integrator step error, 20 kHz and 320 kHz
+     - ≤ 1 %
+     - 12.9 % and 7.7 % (slow_cold); 0.42 % and 0.011 % at typical
+     - missed
+   * - Vinv start-up, 20 kHz and 320 kHz
+     - ≤ 20 cycles
+     - 1 cycle; more than 48 at slow_cold (2 at typical)
+     - met; missed
+   * - Ones-density error at 0.25 full scale, 20 kHz and 320 kHz
+     - ≤ 0.02
+     - 0.035 (fast_hot) and 0.027 (typical)
+     - missed
+   * - Ones-density error at five inputs, 320 kHz, typical
+     - ≤ 0.02
+     - 0.002 to 0.043
+     - missed
+   * - Power at typical, 20 kHz and 320 kHz
+     - ≤ 2 µW, ≤ 20 µW
+     - 0.33 µW and 3.85 µW
+     - met
+
+The amplifier's crowbar current, printed by the amp bench and held by no row, is
+0.14 µA (one leg) and 2.1 µA (sixteen legs) at typical, and 2.3 µA and 19.2 µA at
+fast_hot. Power at fast_hot in fast mode is 36.8 µW.
+
+6 Verification status
+=====================
+
+The benches run at every sign-off corner in both modes: ``amp`` (DC gain at the trip
+point and at VDD/2 ± 0.2 V), ``loop`` (Middlebrook loop gain of both integrator phases
+and of the Vinv replica), ``integrator_step``, ``vinv_startup``, ``modulator`` (288
+cycles, 256 counted at the 1.8 V output) and ``agreement`` (five inputs in slow mode).
+``make crossings`` runs the short benches at the skewed and mixed corners; amp and loop
+have been run there, vinv_startup and integrator_step have not. The behavioural model,
+the decimator and the drawn integrator core are not built. What is open is listed in
+``signoff/pending``, and each design failure met so far is in ``doc/design_notes.rst``.

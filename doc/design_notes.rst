@@ -141,6 +141,21 @@ Middlebrook's formula returns a/(1 + r). A unit test holds that identity.
 With 1 GH inductors the loop gain at 1 Hz was set by the inductor path. Fix: 1e15 H and
 a sweep from 100 Hz.
 
+4.3 The agreement bench ran without its load cell
+--------------------------------------------------
+
+The agreement command builds its deck on signoff's netlist, which holds only the cells
+the bench names. The kit's buf_2 that loads the level shifters was not named, so ngspice
+stopped on an unknown subcircuit at every corner. Fix: the bench names the buf_2 cell.
+
+4.4 A Vinv run that never settled gave no figure
+------------------------------------------------
+
+The start-up measure refused a run that ended before Vinv had stayed within 1 mV for five
+samples, so the 320 kHz row at slow_cold showed as not measured. Such a run is decided:
+the count is at least the run's length. Fix: the measure then prints one cycle more than
+the run lasted, and a test holds it.
+
 5 Simulation
 ============
 
@@ -176,4 +191,65 @@ thousandth of the period, since they are short.
 5.3 CPU time of the whole-circuit runs
 --------------------------------------
 
-RUN_TIMES
+The times below are wall times of single-thread ngspice runs, eight at once on an 8-core
+machine, in the sign-off run of these sources (schematic netlists), with the largest step
+a two-hundredth of the period. Each is one 288-cycle whole-circuit run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slow mode (20 kHz)
+     - Fast mode (320 kHz)
+   * - typical
+     - 348 s
+     - 293 s
+   * - slow_cold
+     - 365 s
+     - 305 s
+
+Every whole-circuit run is near the 5-minute budget. At a thousandth of the period the
+same runs went past 16 minutes. The 34 whole-circuit runs of sign-off dominate the CI
+time; the integrator step bench (six transients of 33 to 36 cycles) takes about 6 minutes
+a corner and mode, and Vinv start-up about 3.
+
+6 Open failures of this cut
+===========================
+
+These were seen in the sign-off run of these sources and are listed in
+``signoff/pending`` with their best figures.
+
+6.1 Vinv ripples with the bitstream at slow_cold in fast mode
+-------------------------------------------------------------
+
+At slow_cold in fast mode, Vinv at the end of p1 alternates between 0.4049 V and
+0.4063 V with the DAC level that the sampling capacitors leave, and never stays within
+1 mV. The sixteen replica legs carry about 8 nA each there, too little to recover from
+the 50 fC kick of CS and CH within one phase, once the legs were narrowed (1.3). Planned
+fix: wider replica legs at the same width ratio, or more of them in fast mode, with the
+trip point checked against the amplifier's.
+
+6.2 Integrator step error at slow_cold
+--------------------------------------
+
+The step error reached 12.9 % in slow mode and 7.7 % in fast mode at slow_cold, and
+4.8 % in slow mode at fast_hot, against 0.4 % and 0.01 % at typical. The single-pole
+settling of the p2 loop predicts well under 1 % at slow_cold, so the error is more likely
+the p1 hold loop or the top-plate switches (about 1.8 MOhm at 0.4 V at slow_cold) not
+reaching their final state, or leakage over the stretched reference phases. Not yet
+resolved.
+
+6.3 Density error and its spread
+--------------------------------
+
+The ones-density error at a quarter of full scale ranged from 0.000 to 0.035 over the
+corners and from 0.004 to 0.059 over eight mismatch samples at typical in slow mode. The
+hold-latch flips of 5.2 contribute; the rest is the integrator's offset (about +2.5 mV
+input-referred at typical from the CDS residual) and the comparator's.
+
+6.4 Amplifier gain at the fs, 0.8 V, 70 C crossing
+--------------------------------------------------
+
+At fs, 0.8 V, 70 C in slow mode the amplifier's gain at its own trip point is 25.9 dB;
+the trip point sits at 0.633 V, above the output range, where the gain at the range
+edges is 28.6 dB (top) and 27.5 dB (bottom). The amp bench prints the lowest of the three.

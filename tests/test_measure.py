@@ -106,6 +106,13 @@ def test_settled_index_is_undecided_at_the_end_of_a_run():
         measure.settled_index([0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7], 1e-3)
 
 
+def test_settled_cycles_beyond_a_run_that_never_settles():
+    # A 2 mV ripple that lasts to the end: the figure is one more than the run's cycles.
+    times = (np.arange(40) + 0.5) * 1e-6
+    samples = 0.4 + 0.002 * (np.arange(40) % 2)
+    assert measure.settled_cycles(times, samples, 1e-3) == 41
+
+
 def test_settled_cycles_count_from_power_up_not_from_the_first_sample():
     # The first two clock cycles give no sample (the supply is still ramping), so the
     # first sample closes cycle 3; settling on the fourth sample is cycle 6.

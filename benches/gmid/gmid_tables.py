@@ -40,7 +40,7 @@ VGS_STEP     = 0.0025
 
 LEG_WN       = 1.0
 LEG_WP       = 6.0
-CHOSEN       = (1.5, 9.0, 1.0)
+CHOSEN       = (0.75, 4.5, 1.0)
 SWING        = 0.2
 LOAD         = 1e-12
 VIN_STEP     = 1e-4

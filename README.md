@@ -25,7 +25,35 @@ rather than 1/A.
 
 ## Results
 
-RESULTS_TABLE
+The table below is the specification table of the sign-off run of these sources
+(`signoff run signoff/fagusdelta.toml`, 2026-12-21). Every figure comes from the schematic netlists with
+estimated wire loads; nothing is extracted yet. The worst value over the corners
+(typical, slow_cold, fast_hot) is given with where it occurred. Rows marked *missed* or
+*not built* stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Amplifier DC gain, one leg | ≥ 26 dB | 29.97 dB | fast_hot | met |
+| Amplifier DC gain, sixteen legs | ≥ 26 dB | 29.59 dB | fast_hot | met |
+| Integrator loop phase margin, one leg | ≥ 60° | 95.8° | slow_cold | met |
+| Integrator loop phase margin, sixteen legs | ≥ 60° | 72.2° | slow_cold | met |
+| Vinv loop phase margin | ≥ 60° | 91.2° | slow_cold | met |
+| Integrator step error, 20 kHz | ≤ 1 % | 12.9 % | slow_cold | missed (0.42 % at typical) |
+| Integrator step error, 320 kHz | ≤ 1 % | 7.7 % | slow_cold | missed (0.011 % at typical) |
+| Vinv start-up, 20 kHz | ≤ 20 cycles | 1 cycle | every corner | met |
+| Vinv start-up, 320 kHz | ≤ 20 cycles | more than 48 | slow_cold | missed (2 at typical and fast_hot) |
+| Ones-density error at 0.25 FS, 20 kHz | ≤ 0.02 | 0.035 | fast_hot | missed (0.000 at typical) |
+| Ones-density error at 0.25 FS, 320 kHz | ≤ 0.02 | 0.027 | typical | missed |
+| Ones-density error at 0.25 FS, 20 kHz, 8 mismatch samples | ≤ 0.02 | 0.059 | typical | missed |
+| Ones-density error at five inputs, 320 kHz (typical) | ≤ 0.02 | 0.043 | mid-scale | missed |
+| Ones-density error at five inputs, 20 kHz (agreement bench) | ≤ 0.02 | — | — | not measured in that run |
+| Power, 20 kHz | ≤ 2 µW | 0.33 µW | typical | met |
+| Power, 320 kHz | ≤ 20 µW | 3.85 µW | typical | met |
+| Model against transistors, SNDR rows (model) | | — | — | not built |
+| Decimator bench, reset test and flow rows | | — | — | not built |
+
+The 320 kHz start-up figure was read by the present measurement code from that run's
+waveform; the run's own code stopped at "not settled" and printed no figure.
 
 ## Use
 
