@@ -1,12 +1,8 @@
 * ==========================================================================
 * integrator.spice        Correlated-double-sampling inverter integrator
 * ==========================================================================
-* Nodes: bottom (CS bottom plate), top (CS and CH top plates), sum (summing
-* node), gate (amplifier input), track (CT bottom plate).
-* In p1 CS samples vin against vinv, CT closes the amplifier round its own
-* output and CH stores the amplifier's input error against vinv. In p2 CH
-* sits in series with the amplifier input, so that error cancels and CS
-* dumps its charge into CF, which has no switch in series.
+* CH keeps the amplifier's input error from p1 and sits in series with its
+* input in p2, so the error cancels. CF has no switch in series.
 
 * ---- Transmission gate ---------------------------------------------------------
 .subckt integrator_tgate a b on onb vdd vss

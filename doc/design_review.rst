@@ -2,7 +2,7 @@
 fagusdelta design review of the plan
 =====================================
 
-The plan was reviewed before any transistor-level work by reading it against the
+The plan was checked before any transistor-level work by reading it against the
 specification and by hand calculation from the SKY130 model cards. One ideal first-order
 loop was simulated in Python to settle the SNDR figure. Seven faults were found, and the
 architecture carries each fix.

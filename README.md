@@ -8,9 +8,11 @@ selects one amplifier leg at a 20 kHz clock (78.125 Hz band) or sixteen legs at 
 (1.25 kHz band).
 
 The integrator is a correlated-double-sampling (CDS) integrator around an inverter
-amplifier in weak inversion. It has no tail current, so CS and CH sample the
-amplifier's own input error in p1 and cancel it in p2, and the integrator leaks as 1/A²
-rather than 1/A.
+amplifier in weak inversion. The amplifier has no tail current, so its gain follows
+supply, corner and temperature. CH stores the amplifier's own input error in p1 and sits
+in series with its input in p2, so the error cancels and the integrator leaks as 1/A²
+rather than 1/A. The blocks in the vdd domain are built at transistor level; the
+decimator and the drawn integrator core are not built yet.
 
 ```
            vdd domain (0.8 V to 0.9 V)                                  vdd_logic domain (1.8 V)
@@ -26,8 +28,8 @@ rather than 1/A.
 ## Results
 
 The table below is the specification table of the sign-off run of these sources
-(`signoff run signoff/fagusdelta.toml`, 2026-12-21). Every figure comes from the schematic netlists with
-estimated wire loads; nothing is extracted yet. The worst value over the corners
+(`signoff run signoff/fagusdelta.toml`, 2026-12-21). Every figure comes from the
+schematic netlists with estimated wire loads; nothing is extracted yet. The worst value over the corners
 (typical, slow_cold, fast_hot) is given with where it occurred. Rows marked *missed* or
 *not built* stand in `signoff/pending` with their reasons.
 
