@@ -156,6 +156,10 @@ and fast_hot corners unless a corner is named.
      - ≤ 0.02
      - 0.002 to 0.043
      - missed
+   * - Ones-density error at five inputs, 20 kHz, every corner
+     - ≤ 0.02
+     - 0.001 to 0.043 (slow_cold, mid-scale)
+     - missed
    * - Power at typical, 20 kHz and 320 kHz
      - ≤ 2 µW, ≤ 20 µW
      - 0.33 µW and 3.85 µW

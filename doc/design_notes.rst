@@ -213,6 +213,10 @@ same runs went past 16 minutes. The 34 whole-circuit runs of sign-off dominate t
 time; the integrator step bench (six transients of 33 to 36 cycles) takes about 6 minutes
 a corner and mode, and Vinv start-up about 3.
 
+The whole ``.ci/run`` from a clean clone with an empty HOME took 38 minutes 41 seconds of
+wall time and 275 CPU minutes on 8 cores, over the 30-minute aim and within the 120-minute
+limit. The 15 agreement runs and the 19 modulator runs take about three quarters of it.
+
 6 Open failures of this cut
 ===========================
 

@@ -48,14 +48,14 @@ schematic netlists with estimated wire loads; nothing is extracted yet. The wors
 | Ones-density error at 0.25 FS, 320 kHz | ≤ 0.02 | 0.027 | typical | missed |
 | Ones-density error at 0.25 FS, 20 kHz, 8 mismatch samples | ≤ 0.02 | 0.059 | typical | missed |
 | Ones-density error at five inputs, 320 kHz (typical) | ≤ 0.02 | 0.043 | mid-scale | missed |
-| Ones-density error at five inputs, 20 kHz (agreement bench) | ≤ 0.02 | — | — | not measured in that run |
+| Ones-density error at five inputs, 20 kHz (agreement bench) | ≤ 0.02 | 0.043 | slow_cold, mid-scale | missed |
 | Power, 20 kHz | ≤ 2 µW | 0.33 µW | typical | met |
 | Power, 320 kHz | ≤ 20 µW | 3.85 µW | typical | met |
 | Model against transistors, SNDR rows (model) | | — | — | not built |
 | Decimator bench, reset test and flow rows | | — | — | not built |
 
-The 320 kHz start-up figure was read by the present measurement code from that run's
-waveform; the run's own code stopped at "not settled" and printed no figure.
+The planted fault (leg 1 of the amplifier without its pull-up) was caught by the
+amplifier gain row.
 
 ## Use
 
