@@ -93,36 +93,40 @@ def density_error(density, dc_input):
     return abs(density - (1 + dc_input) / 2)
 
 
+def last_outside(samples, tolerance):
+    """Index of the last sample farther than tolerance from the final one, or -1."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 2 or not np.all(np.isfinite(samples)):
+        raise MeasureError(f"{samples.size} samples cannot show settling")
+    outside = np.nonzero(np.abs(samples - samples[-1]) > tolerance)[0]
+    return int(outside[-1]) if outside.size else -1
+
+
 def settled_index(samples, tolerance, spare=5):
     """Index of the first sample from which every later one stays within tolerance
     of the last. At least spare samples must follow, or it is undecided."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.size < spare + 1 or not np.all(np.isfinite(samples)):
-        raise MeasureError(f"{samples.size} samples cannot show settling")
-    outside = np.nonzero(np.abs(samples - samples[-1]) > tolerance)[0]
-    first = 0 if outside.size == 0 else int(outside[-1]) + 1
-    if samples.size - first < spare:
+    if len(samples) < spare + 1:
+        raise MeasureError(f"{len(samples)} samples cannot show settling")
+    first = last_outside(samples, tolerance) + 1
+    if len(samples) - first < spare:
         raise MeasureError("the run ends before it has stayed settled for "
                            f"{spare} samples")
     return first
 
 
-def settled_cycles(times, samples, tolerance):
+def settled_cycles(times, samples, tolerance, spare=5):
     """Clock cycles from time zero (power-up) to the first settled sample, counting
     the cycle that holds it. The period is the median spacing of the samples. A run
-    that never settles gives one cycle more than it lasted, which is decided: the
-    true figure is at least that."""
+    that has not stayed settled for spare samples at its end gives one cycle more
+    than it lasted, which is decided: the true figure is at least that."""
     times = np.asarray(times, dtype=float)
     if times.size < 2:
         raise MeasureError(f"{times.size} samples cannot show settling")
     period = float(np.median(np.diff(times)))
     if not period > 0:
         raise MeasureError("the samples have no clock period")
-    try:
-        first = settled_index(samples, tolerance)
-    except MeasureError as error:
-        if "ends before" not in str(error):
-            raise
+    first = last_outside(samples, tolerance) + 1
+    if times.size - first < spare:
         return int(math.ceil(times[-1] / period - 1e-9)) + 1
     return int(math.ceil(times[first] / period - 1e-9))
 
