@@ -5,16 +5,20 @@ PYTHON  ?= python3
 CONFIG  := signoff/fagusdelta.toml
 CORNER  ?= typical
 
-.PHONY: all test signoff sim gmid crossings clean
+.PHONY: all deps test signoff sim gmid crossings stepcheck clean
 
 all: test
 
+# ---- Pinned Python packages -----------------------------------------------------------
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # ---- Tests of the project's own code ----------------------------------------------
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # ---- Sign-off over every corner -----------------------------------------------------
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 
 # ---- One bench at one corner while designing: make sim BENCH=amp CORNER=slow_cold ----
@@ -36,6 +40,10 @@ crossings:
 	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed to run"; \
 	done; done
 	grep -h "^[a-z_]* [a-z_]* speed" build/crossings/*.log
+
+# ---- Whole circuit at the sign-off step and four times finer, outside CI ------------------
+stepcheck:
+	signoff sim benches/stepcheck/stepcheck.toml stepcheck --corner typical --at speed=1 --at dc_input=0
 
 clean:
 	rm -rf build

@@ -17,33 +17,40 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 
-def deck_text(header, netlist):
-    """The modulator bench with signoff's models and cells, at speed 0."""
+def deck_text(header, netlist, speed, dc_input, steps=None):
+    """The modulator bench with signoff's models and cells."""
     text = (ROOT / "benches" / "modulator.sp").read_text()
     text = text.replace(".include ../cells/modulator.spice",
                         f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / "cells" / "modulator.spice"}"')
     text, count = re.subn(r"(?m)^\.param speed=\S+ dc_input=\S+$",
-                          f".param speed=0 dc_input={os.environ['SIGNOFF_DC_INPUT']}", text)
+                          f".param speed={speed:g} dc_input={dc_input:g}", text)
     if count != 1:
         raise measure.MeasureError("the modulator deck has no speed and dc_input line to set")
+    if steps is not None:
+        text, count = re.subn(r"(?m)^\.param steps=\S+$", f".param steps={steps}", text)
+        if count != 1:
+            raise measure.MeasureError("the modulator deck has no steps line to set")
     return text
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / "agreement.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0,
+                               measure.environment_number("SIGNOFF_DC_INPUT")))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "agreement.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
         raise measure.MeasureError(f"ngspice failed on {deck}; see agreement.log")
     power = re.search(r"(?m)^power_uw\s*=\s*(\S+)", done.stdout)
     time, (clock, bit) = measure.read_columns(folder / "modulator.txt", 2)
-    density, ones = measure.ones_density(time, clock, bit, measure.environment_number("SIGNOFF_VDD_LOGIC"))
+    high = measure.environment_number("SIGNOFF_VDD_LOGIC")
+    density, ones = measure.ones_density(time, clock, bit, high)
     print(f"ones = {ones}")
     print(f"density = {density:.6f}")
     print(f"power_uw = {power[1] if power else 'failed'}")
     print(f"density_error = {measure.density_error(density, measure.environment_number('SIGNOFF_DC_INPUT')):.6f}")
+    measure.check_decisions(folder, time, clock, bit, high)
 
 
 if __name__ == "__main__":

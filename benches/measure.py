@@ -86,6 +86,48 @@ def ones_density(time, clock, bit, high, skip=32, count=256):
     return ones / count, ones
 
 
+def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=5e-3):
+    """Decisions whose bit disagrees with the comparator input by more than limit.
+
+    The comparator decides on the falling edge of p2: bit is 1 when its input lies
+    above vdd / 2 there. Each read of bit at a falling clock edge (the 1.8 V side, as
+    ones_density reads it) belongs to the last decision before it. The first decision
+    edge comes before the comparator's first auto-zero phase, so it is not judged.
+    Returns the read's index and the overdrive (input less vdd / 2) of every bit on
+    the wrong side, and the number of decisions judged."""
+    decisions = crossings(time, phase, vdd / 2, "fall")[1:]
+    reads = crossings(time, clock, high / 2, "fall")
+    if decisions.size == 0 or reads.size == 0:
+        raise MeasureError(f"{decisions.size} decision edges and {reads.size} reads")
+    owner = np.searchsorted(decisions, reads) - 1
+    counted = owner >= 0
+    if np.count_nonzero(counted) < 2:
+        raise MeasureError("fewer than two reads follow a decision edge")
+    owner, reads = owner[counted], reads[counted]
+    if np.any(np.diff(owner) != 1):
+        raise MeasureError("the reads and the decision edges do not alternate")
+    overdrive = np.interp(decisions[owner], time, comparator_input) - vdd / 2
+    ones = np.interp(reads, time, bit) > high / 2
+    wrong = (ones & (overdrive < -limit)) | (~ones & (overdrive > limit))
+    index = np.nonzero(wrong)[0]
+    return [(int(position), float(overdrive[position])) for position in index], int(reads.size)
+
+
+def decision_inputs(time, phase, comparator_input, vdd):
+    """The comparator input at each decision edge (the fall of p2)."""
+    decisions = crossings(time, phase, vdd / 2, "fall")
+    return np.interp(decisions, time, comparator_input)
+
+
+def step_agreement(coarse, fine, cycles=64):
+    """Largest difference between two runs' comparator inputs over the first decision
+    edges, in volts."""
+    coarse, fine = np.asarray(coarse, dtype=float), np.asarray(fine, dtype=float)
+    if min(coarse.size, fine.size) < cycles:
+        raise MeasureError(f"{coarse.size} and {fine.size} decision edges, {cycles} needed")
+    return float(np.max(np.abs(coarse[:cycles] - fine[:cycles])))
+
+
 def density_error(density, dc_input):
     """Distance from the ideal ones-density (1 + x) / 2 of a DC input x in full scale."""
     if not -1 <= dc_input <= 1:
@@ -172,12 +214,27 @@ def step_error(before, settled, sampled):
 
 # ---- Bench posts ---------------------------------------------------------------
 
+def check_decisions(folder, clock_time, clock, bit, high):
+    """Fails the run on any bit decided against an overdrive above 5 mV."""
+    time, (phase, comparator_input) = read_columns(folder / "decisions.txt", 2)
+    vdd = environment_number("SIGNOFF_VDD")
+    clock = np.interp(time, clock_time, clock)
+    bit = np.interp(time, clock_time, bit)
+    wrong, checked = wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high)
+    print(f"decisions_checked = {checked}")
+    if wrong:
+        listed = ", ".join(f"read {index} at {overdrive * 1e3:+.1f} mV" for index, overdrive in wrong[:10])
+        raise MeasureError(f"{len(wrong)} bits disagree with their comparator input: {listed}")
+
+
 def post_modulator(folder):
     time, (clock, bit) = read_columns(folder / "modulator.txt", 2)
-    density, ones = ones_density(time, clock, bit, environment_number("SIGNOFF_VDD_LOGIC"))
+    high = environment_number("SIGNOFF_VDD_LOGIC")
+    density, ones = ones_density(time, clock, bit, high)
     print(f"ones = {ones}")
     print(f"density = {density:.6f}")
     print(f"density_error = {density_error(density, environment_number('SIGNOFF_DC_INPUT')):.6f}")
+    check_decisions(folder, time, clock, bit, high)
 
 
 def post_vinv_startup(folder):

@@ -4,6 +4,7 @@ fagusdelta modulator bench
 * ==========================================================================
 .include ../cells/modulator.spice
 .param speed=1 dc_input=0.25
+.param steps=200
 .param per={speed > 0.5 ? 3.125u : 50u}
 
 * ---- Supplies ----------------------------------------------------------------
@@ -26,8 +27,8 @@ xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
 * ---- 32 cycles to settle, 256 counted ------------------------------------------
-.save v(bit_logic) v(clk_logic) i(vdd) v(vdd) v(period)
-.tran {per/200} {288*per}
+.save v(bit_logic) v(clk_logic) i(vdd) v(vdd) v(period) v(xdut.p2) v(xdut.out)
+.tran {per/steps} {288*per} 0 {per/steps}
 
 .control
 set num_threads=1
@@ -38,5 +39,7 @@ meas tran supply_current avg i(vdd) from=$&counted_from to=$&counted_to
 let power_uw = -supply_current*v(vdd)[0]*1e6
 print power_uw
 wrdata modulator.txt v(clk_logic) v(bit_logic)
+* the comparator decides on the fall of p2
+wrdata decisions.txt v(xdut.p2) v(xdut.out)
 .endc
 .end

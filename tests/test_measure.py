@@ -89,6 +89,110 @@ def test_density_error_refuses_an_input_outside_full_scale():
         measure.density_error(0.5, 1.5)
 
 
+# ---- Decisions against their overdrive ---------------------------------------------
+
+def decided(overdrives, vdd=0.85, wrong_at=(), period=1e-6, points=40):
+    """p2, the comparator input, the clock and the bit of a loop whose bit k is decided
+    at the fall of p2 at time k * period. The input is held at vdd / 2 + overdrive
+    around each fall and at the opposite side of vdd / 2 around each rise of p2, so a
+    read at the wrong edge would see every bit as wrong."""
+    overdrives = np.asarray(overdrives, dtype=float)
+    bits = (overdrives > 0).astype(int)
+    for index in wrong_at:
+        bits[index] = 1 - bits[index]
+    time, clock, bit = clocked_bits(list(bits), period=period, points=points)
+    phase = (time / period) % 1
+    p2 = np.where(phase >= 0.5, vdd, 0.0)
+    shifted = time / period + 0.25
+    cycle = np.minimum(np.floor(shifted).astype(int), len(overdrives) - 1)
+    near_fall = shifted % 1 < 0.5
+    comparator_input = vdd / 2 + np.where(near_fall, 1, -1) * overdrives[cycle]
+    return time, p2, comparator_input, clock, bit
+
+
+def alternating(count, size=0.02):
+    return size * np.where(np.arange(count) % 2 == 0, 1.0, -1.0) * (1 + 0.1 * np.arange(count) / count)
+
+
+def test_decisions_of_a_working_loop_are_all_right():
+    time, p2, comparator_input, clock, bit = decided(alternating(40))
+    wrong, checked = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    assert wrong == []
+    assert checked == 38
+
+
+def test_a_planted_wrong_decision_is_caught_with_its_overdrive():
+    overdrives = alternating(40, 0.055)
+    time, p2, comparator_input, clock, bit = decided(overdrives, wrong_at=[17])
+    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    assert [index for index, _ in wrong] == [15]
+    assert wrong[0][1] == pytest.approx(overdrives[17], abs=1e-6)
+
+
+def test_the_decision_before_the_first_auto_zero_is_not_judged():
+    time, p2, comparator_input, clock, bit = decided(alternating(40, 0.055), wrong_at=[1])
+    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    assert wrong == []
+    time, p2, comparator_input, clock, bit = decided(alternating(40, 0.055), wrong_at=[2])
+    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    assert [index for index, _ in wrong] == [0]
+
+
+def test_a_wrong_decision_inside_the_limit_is_allowed():
+    overdrives = alternating(40, 0.02)
+    overdrives[9] = -0.003
+    time, p2, comparator_input, clock, bit = decided(overdrives, wrong_at=[9])
+    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    assert wrong == []
+    overdrives[9] = -0.007
+    time, p2, comparator_input, clock, bit = decided(overdrives, wrong_at=[9])
+    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    assert len(wrong) == 1
+
+
+def test_a_swapped_polarity_makes_every_decision_wrong():
+    time, p2, comparator_input, clock, bit = decided(alternating(40))
+    wrong, checked = measure.wrong_decisions(time, p2, comparator_input, clock, 1.8 - bit, 0.85, 1.8)
+    assert len(wrong) == checked
+
+
+def test_decisions_are_read_at_the_fall_of_p2_not_its_rise():
+    signs = np.where(np.random.default_rng(7).random(80) < 0.5, -1.0, 1.0)
+    time, p2, comparator_input, clock, bit = decided(0.02 * signs)
+    wrong, checked = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    assert wrong == []
+    wrong, checked = measure.wrong_decisions(time, 0.85 - p2, comparator_input, clock, bit, 0.85, 1.8)
+    assert len(wrong) > checked / 4
+
+
+def test_decisions_need_their_edges():
+    time, p2, comparator_input, clock, bit = decided(alternating(40))
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_decisions(time, np.zeros_like(p2), comparator_input, clock, bit, 0.85, 1.8)
+
+
+def test_decision_inputs_are_read_at_each_fall_of_p2():
+    overdrives = alternating(20)
+    time, p2, comparator_input, _, _ = decided(overdrives)
+    values = measure.decision_inputs(time, p2, comparator_input, 0.85)
+    assert values == pytest.approx(0.425 + overdrives[1:], abs=1e-9)
+
+
+def test_step_agreement_is_the_largest_difference_over_the_first_edges():
+    coarse = np.full(100, 0.4)
+    fine = coarse.copy()
+    fine[10] += 0.0007
+    fine[3] -= 0.0002
+    fine[80] += 0.01
+    assert measure.step_agreement(coarse, fine) == pytest.approx(0.0007)
+    assert measure.step_agreement(fine, coarse) == pytest.approx(0.0007)
+
+
+def test_step_agreement_needs_both_runs_long_enough():
+    with pytest.raises(measure.MeasureError, match="decision edges"):
+        measure.step_agreement(np.zeros(63), np.zeros(100))
+
+
 # ---- Settling in cycles -------------------------------------------------------------
 
 def test_settled_index_finds_the_last_sample_outside():
@@ -211,25 +315,49 @@ def run_post(name, folder, **environment):
                           env=env, capture_output=True, text=True)
 
 
+def write_modulator_run(folder, overdrives, wrong_at=()):
+    time, p2, comparator_input, clock, bit = decided(overdrives, wrong_at=wrong_at)
+    write_table(folder / "modulator.txt", time, clock, bit)
+    write_table(folder / "decisions.txt", time, p2, comparator_input)
+
+
+def three_in_four(count):
+    return np.array([0.03, 0.03, 0.03, -0.09] * (count // 4))
+
+
 def test_modulator_post_prints_the_density_error(tmp_path):
-    time, clock, bit = clocked_bits([1] * 32 + [1, 1, 1, 0] * 64 + [0])
-    write_table(tmp_path / "modulator.txt", time, clock, bit)
-    done = run_post("modulator", tmp_path, SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
+    write_modulator_run(tmp_path, np.concatenate([np.full(32, 0.03), three_in_four(260)]))
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
     assert done.returncode == 0, done.stderr
     assert "density = 0.750000" in done.stdout
     assert "density_error = 0.125000" in done.stdout
+    assert "decisions_checked = 290" in done.stdout
+
+
+def test_modulator_post_fails_on_a_wrong_decision(tmp_path):
+    write_modulator_run(tmp_path, np.concatenate([np.full(32, 0.03), three_in_four(260)]), wrong_at=[100])
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
+    assert done.returncode != 0
+    assert "1 bits disagree" in done.stderr
 
 
 def test_modulator_post_fails_without_its_input(tmp_path):
-    done = run_post("modulator", tmp_path, SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
     assert done.returncode != 0
     assert "error:" in done.stderr
 
 
+def test_modulator_post_fails_without_the_decision_log(tmp_path):
+    write_modulator_run(tmp_path, alternating(300))
+    (tmp_path / "decisions.txt").unlink()
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.0")
+    assert done.returncode != 0
+    assert "decisions.txt is missing" in done.stderr
+
+
 def test_modulator_post_fails_without_its_parameter(tmp_path):
-    time, clock, bit = clocked_bits([1, 0] * 150)
-    write_table(tmp_path / "modulator.txt", time, clock, bit)
-    done = run_post("modulator", tmp_path, SIGNOFF_VDD_LOGIC="1.8")
+    write_modulator_run(tmp_path, alternating(300))
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8")
     assert done.returncode != 0
 
 
