@@ -90,12 +90,15 @@ def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=
     """Decisions whose bit disagrees with the comparator input by more than limit.
 
     The comparator decides on the falling edge of p2: bit is 1 when its input lies
-    above vdd / 2 there. Each read of bit at a falling clock edge (the 1.8 V side, as
-    ones_density reads it) belongs to the last decision before it. The first decision
-    edge comes before the comparator's first auto-zero phase, so it is not judged.
-    Returns the read's index and the overdrive (input less vdd / 2) of every bit on
-    the wrong side, and the number of decisions judged."""
-    decisions = crossings(time, phase, vdd / 2, "fall")[1:]
+    above vdd / 2 there. The input is read where p2 starts to fall (90 % of vdd),
+    because the switching of the edge itself kicks the integrator output by some
+    tens of millivolts after the comparator has taken its decision. Each read of bit
+    at a falling clock edge (the 1.8 V side, as ones_density reads it) belongs to the
+    last decision before it. The first decision edge comes before the comparator's
+    first auto-zero phase, so it is not judged. Returns the read's index and the
+    overdrive (input less vdd / 2) of every bit on the wrong side, and the number of
+    decisions judged."""
+    decisions = crossings(time, phase, 0.9 * vdd, "fall")[1:]
     reads = crossings(time, clock, high / 2, "fall")
     if decisions.size == 0 or reads.size == 0:
         raise MeasureError(f"{decisions.size} decision edges and {reads.size} reads")
@@ -114,8 +117,8 @@ def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=
 
 
 def decision_inputs(time, phase, comparator_input, vdd):
-    """The comparator input at each decision edge (the fall of p2)."""
-    decisions = crossings(time, phase, vdd / 2, "fall")
+    """The comparator input where each decision edge (the fall of p2) starts."""
+    decisions = crossings(time, phase, 0.9 * vdd, "fall")
     return np.interp(decisions, time, comparator_input)
 
 

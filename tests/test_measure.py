@@ -165,6 +165,22 @@ def test_decisions_are_read_at_the_fall_of_p2_not_its_rise():
     assert len(wrong) > checked / 4
 
 
+def test_decisions_are_read_before_the_kick_of_the_edge_itself():
+    # p2 falls over a tenth of the period, and halfway down the switching kicks the
+    # input 40 mV to the other side of vdd / 2; the bit follows the value before.
+    vdd, period, points = 0.85, 1e-6, 40
+    overdrives = alternating(40, 0.02)
+    time, _, _, clock, bit = decided(overdrives, vdd=vdd, period=period, points=points)
+    cycle_time = (time / period) % 1
+    p2 = np.where(cycle_time >= 0.5, vdd, np.clip(vdd * (1 - cycle_time / 0.1), 0, vdd))
+    cycle = np.minimum(np.floor(time / period + 0.25).astype(int), len(overdrives) - 1)
+    kicked = (cycle_time >= 0.05) & (cycle_time < 0.25)
+    comparator_input = vdd / 2 + overdrives[cycle] - np.where(kicked, 2 * overdrives[cycle], 0)
+    wrong, checked = measure.wrong_decisions(time, p2, comparator_input, clock, bit, vdd, 1.8)
+    assert wrong == [] and checked > 30
+    assert measure.decision_inputs(time, p2, comparator_input, vdd) == pytest.approx(vdd / 2 + overdrives)
+
+
 def test_decisions_need_their_edges():
     time, p2, comparator_input, clock, bit = decided(alternating(40))
     with pytest.raises(measure.MeasureError):
