@@ -8,7 +8,9 @@ fagusdelta integrator_step bench
 * long, so that the output reaches its settled value. The step error is the
 * normal run's output at the end of p2 against that settled value, as a share
 * of the step. Two cycles in a row sample the input after the DAC left the
-* bottom plate at either rail.
+* bottom plate at either rail. The p2 residual is the stretched run's output
+* one normal p2 window after its p2 began, against its settled value, so it
+* leaves out what an unsettled p1 adds to the step error.
 .include ../cells/modulator.spice
 .param speed=1
 .param per={speed > 0.5 ? 3.125u : 50u}
@@ -32,7 +34,8 @@ xdut   vin clk speed bit_logic clk_logic vdd vdd_logic 0 modulator
 xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
-.save v(xdut.out) v(xdut.p2e) v(xdut.dac) v(period) v(vdd)
+.save v(xdut.out) v(xdut.p1e) v(xdut.p2e) v(xdut.p2) v(xdut.dac) v(xdut.vinv)
+.save v(xdut.xint.xnet.top) v(period) v(vdd)
 
 .control
 set num_threads=1
@@ -41,38 +44,109 @@ let value = v(period)
 set per = "$&value"
 let value = v(period)/500
 set tstep = "$&value"
-* p2 ends where p2e starts to fall. The output is read 5 ns earlier, ahead of
-* the clock edge that reaches it through the phase lines a nanosecond before.
+* A phase ends where its early line starts to fall. The output is read 5 ns
+* earlier, ahead of the clock edge that reaches it through the phase lines a
+* nanosecond before. The top plate is read 2 ns before its switch opens.
 let value = 0.9*v(vdd)
 set high = "$&value"
+let value = 0.5*v(vdd)
+set half = "$&value"
+
+* A failed meas keeps its old value, so every result is preset to an
+* impossible one and checked. A case is judged only if the DAC level holds
+* through p2 and is the same in the stretched run.
+set failed = 0
+set p1_movement = 0
+set top_error = 0
 set case = 0
 
 foreach level 0.45 0.50
-  * normal clock through cycles 30 and 31
+  * ---- Normal clock through cycles 30 and 31 ----
   alterparam level = $level
   alterparam stretched = 0
   reset
   let value = $per*33
   set stop = "$&value"
   tran $tstep $stop
-  let value = $per*31.125
-  meas tran cut when v(xdut.p2e)=$high fall=1 td=$&value
-  let value = cut - 5n
-  meas tran sampled find v(xdut.out) at=$&value
-  set sampled30 = "$&sampled"
-  let value = $per*32.125
-  meas tran cut when v(xdut.p2e)=$high fall=1 td=$&value
-  let value = cut - 5n
-  meas tran sampled find v(xdut.out) at=$&value
-  set sampled31 = "$&sampled"
-  let value = $per*30
-  meas tran rail find v(xdut.dac) at=$&value
-  set rail30 = "$&rail"
-  let value = $per*31
-  meas tran rail find v(xdut.dac) at=$&value
-  set rail31 = "$&rail"
 
-  * cycle 30, then cycle 31, stretched
+  foreach cycle 30 31
+    * end of the previous p2
+    let cut = -1
+    let value = $per*($cycle + 0.125)
+    meas tran cut when v(xdut.p2e)=$high fall=1 td=$&value
+    if cut lt 0
+      set failed = 1
+    end
+    let held = 1e3
+    let value = cut - 5n
+    meas tran held find v(xdut.out) at=$&value
+
+    * end of p1: output movement and top plate
+    let cut = -1
+    let value = $per*($cycle + 0.5)
+    meas tran cut when v(xdut.p1e)=$high fall=1 td=$&value
+    if cut lt 0
+      set failed = 1
+    end
+    let hold_end = 1e3
+    let value = cut - 5n
+    meas tran hold_end find v(xdut.out) at=$&value
+    let top = 1e3
+    let vinv = -1e3
+    let value = cut - 2n
+    meas tran top find v(xdut.xint.xnet.top) at=$&value
+    meas tran vinv find v(xdut.vinv) at=$&value
+    if abs(held) gt 10 or abs(hold_end) gt 10 or abs(top - vinv) gt 10
+      set failed = 1
+    end
+    if abs(hold_end - held) gt $p1_movement
+      let value = abs(hold_end - held)
+      set p1_movement = "$&value"
+    end
+    if abs(top - vinv) gt $top_error
+      let value = abs(top - vinv)
+      set top_error = "$&value"
+    end
+
+    * start and end of this p2, and its DAC level
+    let p2_start = -1
+    let value = $per*($cycle + 0.625)
+    meas tran p2_start when v(xdut.p2e)=$half rise=1 td=$&value
+    let cut = -1
+    let value = $per*($cycle + 1.125)
+    meas tran cut when v(xdut.p2e)=$high fall=1 td=$&value
+    if p2_start lt 0 or cut lt 0
+      set failed = 1
+    end
+    let sampled = 1e3
+    let value = cut - 5n
+    meas tran sampled find v(xdut.out) at=$&value
+    * The DAC level must hold from 150 ns after p2e rises, when its edge is
+    * done, until the bottom-plate switch opens as p2 falls.
+    let p2_end = -1
+    meas tran p2_end when v(xdut.p2)=$half fall=1 td=$&p2_start
+    if p2_end lt 0
+      set failed = 1
+    end
+    let dac_low = -1e3
+    let dac_high = 1e3
+    let value = p2_start + 150n
+    meas tran dac_low min v(xdut.dac) from=$&value to=$&p2_end
+    meas tran dac_high max v(xdut.dac) from=$&value to=$&p2_end
+    let level_dac = 1e3
+    let value = cut - 5n
+    meas tran level_dac find v(xdut.dac) at=$&value
+    if abs(sampled) gt 10 or dac_high - dac_low gt $half
+      set failed = 1
+      echo "error: the DAC level changed within p2 of cycle $cycle"
+    end
+    set sampled$cycle = "$&sampled"
+    set dac$cycle = "$&level_dac"
+    let value = cut - 5n - p2_start
+    set window$cycle = "$&value"
+  end
+
+  * ---- Cycle 30, then cycle 31, stretched ----
   foreach first 30 31
     alterparam stretched = 1
     alterparam first = $first
@@ -80,33 +154,92 @@ foreach level 0.45 0.50
     let value = $per*($first + 3.25)
     set stop = "$&value"
     tran $tstep $stop
+    let cut = -1
     let value = $per*($first + 0.125)
     meas tran cut when v(xdut.p2e)=$high fall=1 td=$&value
+    let p2_start = -1
+    let value = $per*($first + 1.5)
+    meas tran p2_start when v(xdut.p2e)=$half rise=1 td=$&value
+    if cut lt 0 or p2_start lt 0
+      set failed = 1
+    end
+    let before = 1e3
     let value = cut - 5n
     meas tran before find v(xdut.out) at=$&value
+    let settled = -1e3
     let value = $stop - $per/100
     meas tran settled find v(xdut.out) at=$&value
     if $first = 30
       let sampled = $sampled30
-      let bottom_from = $rail30
+      let level_dac = $dac30
+      let window = $window30
     else
       let sampled = $sampled31
-      let bottom_from = $rail31
+      let level_dac = $dac31
+      let window = $window31
     end
+    * output after a normal p2 window that followed a settled p1
+    let window_end = 1e3
+    let value = p2_start + window
+    meas tran window_end find v(xdut.out) at=$&value
+    let dac_window = 1e3
+    let value = p2_start + window
+    meas tran dac_window find v(xdut.dac) at=$&value
+    let dac_settled = -1e3
+    let value = $stop - $per/100
+    meas tran dac_settled find v(xdut.dac) at=$&value
+    if abs(before) gt 10 or abs(settled) gt 10 or abs(window_end) gt 10
+      set failed = 1
+    end
+    if abs(dac_window - level_dac) gt $half or abs(dac_settled - level_dac) gt $half
+      set failed = 1
+      echo "error: the stretched run of cycle $first has another DAC level"
+    end
+    if abs(settled - before) lt 1m
+      set failed = 1
+      let before = settled - 1
+    end
+
     let step_error_pct = 100*abs(sampled - settled)/abs(settled - before)
-    print step_error_pct bottom_from
+    let p2_residual = 100*abs(window_end - settled)/abs(settled - before)
+    print step_error_pct p2_residual level_dac
+    let value = settled - before
+    set step$case = "$&value"
+    let value = $level - level_dac
+    set input$case = "$&value"
     set error$case = "$&step_error_pct"
+    set residual$case = "$&p2_residual"
     let value = $case + 1
     set case = "$&value"
   end
 end
 
-let settle_error_pct = $error0
-foreach error $error1 $error2 $error3
-  if $error > settle_error_pct
-    let settle_error_pct = $error
-  end
+* ---- Input-referred offset ----
+* Each settled step is g (vin - vdac + offset). Cases at both DAC levels give
+* g and the offset by a straight-line fit.
+* parentheses, or a negative value is read as a subtraction
+compose steps values ($step0) ($step1) ($step2) ($step3)
+compose inputs values ($input0) ($input1) ($input2) ($input3)
+compose errors values ($error0) ($error1) ($error2) ($error3)
+compose residuals values ($residual0) ($residual1) ($residual2) ($residual3)
+let input_mean = mean(inputs)
+let step_mean = mean(steps)
+let spread = mean((inputs - input_mean)*(inputs - input_mean))
+if spread lt 1e-3
+  set failed = 1
+  let spread = 1
 end
-print settle_error_pct
+let gain = mean((inputs - input_mean)*(steps - step_mean))/spread
+let offset_mv = 1e3*(step_mean/gain - input_mean)
+
+if $failed = 1
+  echo "error: a measure of the step bench failed"
+else
+  let settle_error_pct = vecmax(errors)
+  let p2_residual_pct = vecmax(residuals)
+  let p1_movement_mv = 1e3*$p1_movement
+  let top_error_mv = 1e3*$top_error
+  print settle_error_pct p2_residual_pct p1_movement_mv offset_mv top_error_mv gain
+end
 .endc
 .end

@@ -2,17 +2,20 @@ fagusdelta loop bench
 * ==========================================================================
 * loop.sp                 Phase margins of the integrator and Vinv loops
 * ==========================================================================
-* The integrator's feedback network is built here from its own switch and
-* capacitor cells, with the phases held static, so that the loop can be cut
-* at the amplifier output. Middlebrook's voltage and current injections at
-* the cut give the loop gain. Each 1e15 H inductor only sets the operating
-* point of a node that is floating at DC; it is open at every frequency
+* The integrator's own network and amplifier cells are joined here with the
+* phases held static, and the loop is cut at the amplifier output. Middlebrook's
+* voltage and current injections at the cut give the loop gain. Each 1e15 H
+* inductor only sets the operating point of a node that is floating at DC (the
+* gate in p2, the summing node in p1 and p2). It is open at every frequency
 * the margin is read at.
 .include ../cells/integrator.spice
 .include ../cells/vinv_ref.spice
 .param speed=0
 .param phase1=1 phase2=0
 .param vac=1 iac=0 vrefac=0 irefac=0
+* The boosters reach 1.73 vdd at slow_cold and 1.59 vdd at fast_hot in the
+* modulator, so the switch gates are held a little lower.
+.param boost={1.55*vdd}
 
 * ---- Supplies and static phases -------------------------------------------------
 vdd    vdd   0 {vdd}
@@ -21,6 +24,8 @@ vp1    p1    0 {phase1*vdd}
 vp1b   p1b   0 {(1-phase1)*vdd}
 vp2    p2    0 {phase2*vdd}
 vp2b   p2b   0 {(1-phase2)*vdd}
+vb1    p1e_boost 0 {phase1*boost}
+vb2    p2e_boost 0 {phase2*boost}
 
 * ---- Drivers: input through 10 kOhm, DAC from its own cell -----------------------
 vin    drive 0 {vdd/2}
@@ -30,43 +35,15 @@ xrbit  bitdrive bit 0 sky130_fd_pr__res_high_po_1p41 l=3
 xdac   bit dac vdd 0 dac
 xref   vinv speed vdd 0 vinv_ref
 
-* ---- Integrator network, cut at the amplifier output x ---------------------------
-xamp    gate   x      speed vdd 0 inverter_amp
-vprobe  y      x      dc 0 ac {vac}
-iprobe  0      x      dc 0 ac {iac}
+* ---- Integrator, cut between its amplifier output x and its network y -----------
+xnet    vin dac vinv gate sum y p1 p1b p2 p2b p1e_boost p2e_boost vdd 0 integrator_network
+xamp    gate x speed vdd 0 inverter_amp
+vprobe  y    x dc 0 ac {vac}
+iprobe  0    x dc 0 ac {iac}
 
-xsin    vin    bottom p1  p1b vdd 0 integrator_tgate
-xsdac   dac    bottom p2  p2b vdd 0 integrator_tgate
-xstop1  vinv   top    p1  p1b vdd 0 integrator_vswitch
-xstop2  sum    top    p2  p2b vdd 0 integrator_vswitch
-xdsum   sum    p2b    p2  vdd 0 integrator_dummy
-xstrk1  gate   track  p1  p1b vdd 0 integrator_gswitch
-xstrk2  vinv   track  p2  p2b vdd 0 integrator_vswitch
-xdgate  gate   p1b    p1  vdd 0 integrator_gdummy
-
-xcs     top    bottom sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xcf1    sum    y      sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xcf2    sum    y      sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xcf3    sum    y      sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xcf4    sum    y      sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xch1    gate   top    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xch2    gate   top    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xch3    gate   top    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xch4    gate   top    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xct1    track  y      sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xct2    track  y      sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xct3    track  y      sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xct4    track  y      sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-
-cwire_bottom bottom 0 12f
-cwire_top    top    0 12f
-cwire_sum    sum    0 6f
-cwire_track  track  0 10f
-cwire_gate   gate   0 4f
-cwire_out    y      0 25f
-
-* comparator on the output, with its own phases
+* comparator on the output, with its own phases, and the wire between them
 xcmp    y bit_unused bitb_unused p1 p1b p2 p2b vdd 0 comparator
+cwire_out y 0 10f
 
 lgate   y      gate   1e15
 lsum    sum    vinv   1e15

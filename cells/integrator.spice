@@ -6,54 +6,70 @@
 
 * ---- Transmission gate ---------------------------------------------------------
 .subckt integrator_tgate a b on onb vdd vss
-* W/L 133 nfet and 57 pfet: under 1 MOhm across 0.08 V to 0.72 V at slow_cold
-xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W/L 133 nfet and 56 pfet: under 1 MOhm across 0.08 V to 0.72 V at slow_cold
+xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8  as=5.8  pd=40.58 ps=40.58
+* L 0.5: at L 0.35 the off DAC switch leaks 0.7 uA into the sampled input at fast_hot
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5  ad=8.12 as=8.12 pd=56.58 ps=56.58
 .ends integrator_tgate
 
 * ---- Switch at a vinv node -------------------------------------------------------
-.subckt integrator_vswitch a b on onb vdd vss
-* near 0.4 V at slow_cold the long nfet and the pfet share the load
-xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1    ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.subckt integrator_vswitch a b boost vss
+* Gate at 1.7 vdd, so a minimum nfet is a few kOhm at slow_cold and its
+* channel charge stays near 0.3 fC. A pfet near vinv would be off.
+xn a boost b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends integrator_vswitch
 
-* ---- Gate switch -------------------------------------------------------------------
-.subckt integrator_gswitch a b on onb vdd vss
-* W 3: the p1 loop keeps 60 degrees at slow_cold; the dummy takes its charge
-xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends integrator_gswitch
+* ---- Boosted clock -----------------------------------------------------------------
+.subckt integrator_booster on onb boost vdd vss
+* The pump node sits at vdd while the phase is low and is lifted by vdd
+* through cpump while it is high. Every charge comes from vdd, none from a
+* switch terminal, so nothing is taken from CF.
 
-.subckt integrator_gdummy a on onb vdd vss
-xn a on  a vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5  ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp a onb a vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-.ends integrator_gdummy
+* local complement; drives both output devices
+xinvn  phaseb on     vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvp  phaseb on     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ---- Half-size dummy -------------------------------------------------------------
-.subckt integrator_dummy a on onb vdd vss
-xn a on  a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-xp a onb a vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-.ends integrator_dummy
+* The plate driver is NOR(phaseb, onb). It rises only after the output pfet
+* is on, and falls on onb, one stage ahead of on, so the pump node drops
+* before the pull-down is enabled and the two never fight.
+xnorna lift   phaseb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnornb lift   onb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnorpa norm   onb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5  ad=0.487 as=0.487 pd=3.7  ps=3.7
+xnorpb lift   phaseb norm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5  ad=0.487 as=0.487 pd=3.7  ps=3.7
 
-* ---- Integrator ------------------------------------------------------------------
-.subckt integrator vin dac vinv out p1 p1b p2 p2b p1e p1eb p2e p2eb speed vdd vss
+* 50 fF pump capacitor, metal 3 plate on the driven side
+xcpump pump   lift   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Recharge pfet, gated by the output, so it conducts only while the output
+* is low. Standard threshold: an lvt device here leaks the boosted node
+* down by 0.5 V in 12 us at fast_hot. Both pfets sit in the pump node's well.
+xchg   pump   boost  vdd   pump  sky130_fd_pr__pfet_01v8     w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* output stage between the pump node and vss
+* lvt pfet, L 1: lifts the output to vdd before the plate rises at slow_cold
+xoutp  boost  phaseb pump  pump  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+xoutn  boost  phaseb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* estimated bottom-plate and wire loads
+cwire_lift  lift  vss 4f
+cwire_pump  pump  vss 2f
+cwire_boost boost vss 3f
+.ends integrator_booster
+
+* ---- Switched-capacitor network ----------------------------------------------------
+.subckt integrator_network vin dac vinv gate sum out p1 p1b p2 p2b p1e_boost p2e_boost vdd vss
 
 * bottom-plate switches, late phases
 xsin    vin    bottom p1  p1b  vdd vss integrator_tgate
 xsdac   dac    bottom p2  p2b  vdd vss integrator_tgate
 
-* top-plate switches, early phases; CS and CH share the top plate node.
-* The top plate has no dummy: the vinv side takes most of the first switch's
-* charge, and a half-size dummy there moved the offset by 30 mV at typical.
-xstop1  vinv   top    p1e p1eb vdd vss integrator_vswitch
-xstop2  sum    top    p2e p2eb vdd vss integrator_vswitch
-xdsum   sum    p2eb p2e vdd vss integrator_dummy
+* top-plate switches, early phases; CS and CH share the top plate node
+xstop1  vinv   top    p1e_boost vss integrator_vswitch
+xstop2  sum    top    p2e_boost vss integrator_vswitch
 
-* CT switches: the one at the gate is small, since its charge stays on the gate
-xstrk1  gate   track  p1e p1eb vdd vss integrator_gswitch
-xstrk2  vinv   track  p2e p2eb vdd vss integrator_vswitch
-xdgate  gate   p1eb p1e vdd vss integrator_gdummy
+* CT switches
+xstrk1  gate   track  p1e_boost vss integrator_vswitch
+xstrk2  vinv   track  p2e_boost vss integrator_vswitch
 
 * CS, one 100 fF unit
 xcs     top    bottom sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
@@ -72,8 +88,6 @@ xct2    track  out    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xct3    track  out    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xct4    track  out    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
-xamp    gate   out    speed vdd vss inverter_amp
-
 * estimated wire loads, including the MIM bottom plates on metal 3
 cwire_bottom bottom vss 12f
 cwire_top    top    vss 12f
@@ -81,4 +95,15 @@ cwire_sum    sum    vss 6f
 cwire_track  track  vss 10f
 cwire_gate   gate   vss 4f
 cwire_out    out    vss 15f
+.ends integrator_network
+
+* ---- Integrator ------------------------------------------------------------------
+.subckt integrator vin dac vinv out p1 p1b p2 p2b p1e p1eb p2e p2eb speed vdd vss
+* Each boosted gate falls through vinv within 0.3 ns of its early phase, so
+* the top-plate switches open 6 ns (fast_hot) to 27 ns (slow_cold) before
+* the late phases that open the bottom plate.
+xboost1 p1e p1eb p1e_boost vdd vss integrator_booster
+xboost2 p2e p2eb p2e_boost vdd vss integrator_booster
+xnet    vin dac vinv gate sum out p1 p1b p2 p2b p1e_boost p2e_boost vdd vss integrator_network
+xamp    gate out speed vdd vss inverter_amp
 .ends integrator
