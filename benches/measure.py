@@ -89,15 +89,17 @@ def ones_density(time, clock, bit, high, skip=32, count=256):
 def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=5e-3):
     """Decisions whose bit disagrees with the comparator input by more than limit.
 
-    The comparator decides on the falling edge of p2: bit is 1 when its input lies
-    above vdd / 2 there. The input is read where p2 starts to fall (90 % of vdd),
-    because the switching of the edge itself kicks the integrator output by some
-    tens of millivolts after the comparator has taken its decision. Each read of bit
-    at a falling clock edge (the 1.8 V side, as ones_density reads it) belongs to the
-    last decision before it. The first decision edge comes before the comparator's
-    first auto-zero phase, so it is not judged. Returns the read's index and the
-    overdrive (input less vdd / 2) of every bit on the wrong side, and the number of
-    decisions judged."""
+    bit is 1 when the comparator input lies above vdd / 2. The integrator stops
+    integrating where its early phase p2e starts to fall (phase, read at 90 % of vdd);
+    from there to the comparator's decision edge, the fall of p2 some 6 to 27 ns
+    later, its output is open-loop and carries switching transients of up to some
+    hundreds of millivolts for a few nanoseconds. Each bit is therefore judged against
+    the integrator's final output, read where p2e starts to fall. Each read of bit at
+    a falling clock edge (the 1.8 V side, as ones_density reads it) belongs to the last
+    decision before it. The first decision comes before the comparator's first
+    auto-zero phase, so it is not judged. Returns the read's index and the overdrive
+    (input less vdd / 2) of every bit on the wrong side, and the number of decisions
+    judged."""
     decisions = crossings(time, phase, 0.9 * vdd, "fall")[1:]
     reads = crossings(time, clock, high / 2, "fall")
     if decisions.size == 0 or reads.size == 0:
@@ -117,7 +119,7 @@ def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=
 
 
 def decision_inputs(time, phase, comparator_input, vdd):
-    """The comparator input where each decision edge (the fall of p2) starts."""
+    """The integrator output where p2e (phase) starts to fall, once a cycle."""
     decisions = crossings(time, phase, 0.9 * vdd, "fall")
     return np.interp(decisions, time, comparator_input)
 
