@@ -7,10 +7,10 @@
 * ---- One replica leg ---------------------------------------------------------
 .subckt vinv_leg in out on onb vdd vss
 * same devices as inverter_leg
-xmn out  in   ns  vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=1   ad=0.218 as=0.218 pd=2.08 ps=2.08
-xmp out  in   ps  vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1    ad=1.31  as=1.31  pd=9.58 ps=9.58
-xsn ns   on   vss vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xsp ps   onb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9   l=0.35 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xmn out  in   ns  vss sky130_fd_pr__nfet_01v8_lvt w=0.9  l=0.8  ad=0.261 as=0.261 pd=2.38  ps=2.38
+xmp out  in   ps  vdd sky130_fd_pr__pfet_01v8_lvt w=5.4  l=0.8  ad=1.566 as=1.566 pd=11.38 ps=11.38
+xsn ns   on   vss vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xsp ps   onb  vdd vdd sky130_fd_pr__pfet_01v8     w=9    l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
 .ends vinv_leg
 
 * ---- Reference ---------------------------------------------------------------
@@ -35,8 +35,9 @@ xleg14 vinv vinv speed speedb vdd vss vinv_leg
 xleg15 vinv vinv speed speedb vdd vss vinv_leg
 xleg16 vinv vinv speed speedb vdd vss vinv_leg
 
-* hold capacitor, 1 pF in ten units: 50 fC of sampling charge is a 50 mV kick
-* that the legs recover within a fast-mode phase at slow_cold
+* hold capacitor, 1 pF in ten units. 50 fC drawn at slow_cold kicks vinv by
+* about 31 mV, and the legs bring it back within 3 uV by the end of a phase
+* in either mode.
 xchold1  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xchold2  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xchold3  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07

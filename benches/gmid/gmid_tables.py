@@ -30,7 +30,7 @@ CORNERS = {
 SIZING_CORNER = "slow_cold"
 GAIN_CORNER   = "fast_hot"
 
-LENGTHS      = (0.35, 0.5, 0.7, 1.0, 1.5)
+LENGTHS      = (0.35, 0.5, 0.7, 0.8, 1.0, 1.5)
 DEVICES      = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 DEVICE_WIDTH = 1.0
 VDS          = 0.4
@@ -40,7 +40,7 @@ VGS_STEP     = 0.0025
 
 LEG_WN       = 1.0
 LEG_WP       = 6.0
-CHOSEN       = (0.75, 4.5, 1.0)
+CHOSEN       = (0.9, 5.4, 0.8)
 SWING        = 0.2
 LOAD         = 1e-12
 VIN_STEP     = 1e-4
