@@ -1,21 +1,22 @@
 * ==========================================================================
 * inverter_amp.spice      Sixteen-leg weak-inversion inverter amplifier
 * ==========================================================================
-* Every leg is the same cell, so the trip point does not move with speed.
+* Every leg is the same cell, and vinv_ref repeats all sixteen with the same
+* speed switching, so the reference follows the trip point in both modes.
 * Leg 1 has its source switches tied on; legs 2 to 16 follow speed.
 
 * ---- One leg ----------------------------------------------------------------
 .subckt inverter_leg in out on onb vdd vss
 * L 0.8 for speed, since gm per unit of gate capacitance goes as 1/L^2 in
 * weak inversion. W/L is 1.5 times that of the L 1 leg at about the same gate
-* area, and the top of the output range keeps 27 dB at fs, 0.8 V, 70 C.
+* area.
 xmn out in  ns  vss sky130_fd_pr__nfet_01v8_lvt w=0.9  l=0.8  ad=0.261 as=0.261 pd=2.38  ps=2.38
 xmp out in  ps  vdd sky130_fd_pr__pfet_01v8_lvt w=5.4  l=0.8  ad=1.566 as=1.566 pd=11.38 ps=11.38
-* Standard-threshold source switches. Low-threshold ones leaked 1.2 uA
-* through the fifteen disabled legs at fast_hot and moved the slow-mode trip
-* point up by 80 mV at fs, 70 C. L 0.15 keeps the pfet's drop small at slow_cold.
-xsn ns  on  vss vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-xsp ps  onb vdd vdd sky130_fd_pr__pfet_01v8     w=9    l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
+* source switches, 1 % of the leg's drop at fast_hot. Standard-threshold or
+* longer switches, which leak less in the disabled legs, moved the slow-mode
+* ones-density by about 0.035 at typical.
+xsn ns  on  vss vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xsp ps  onb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=0.35 ad=2.61  as=2.61  pd=18.58 ps=18.58
 .ends inverter_leg
 
 * ---- Amplifier ---------------------------------------------------------------

@@ -9,8 +9,8 @@
 * same devices as inverter_leg
 xmn out  in   ns  vss sky130_fd_pr__nfet_01v8_lvt w=0.9  l=0.8  ad=0.261 as=0.261 pd=2.38  ps=2.38
 xmp out  in   ps  vdd sky130_fd_pr__pfet_01v8_lvt w=5.4  l=0.8  ad=1.566 as=1.566 pd=11.38 ps=11.38
-xsn ns   on   vss vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-xsp ps   onb  vdd vdd sky130_fd_pr__pfet_01v8     w=9    l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xsn ns   on   vss vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xsp ps   onb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=0.35 ad=2.61  as=2.61  pd=18.58 ps=18.58
 .ends vinv_leg
 
 * ---- Reference ---------------------------------------------------------------
@@ -36,7 +36,7 @@ xleg15 vinv vinv speed speedb vdd vss vinv_leg
 xleg16 vinv vinv speed speedb vdd vss vinv_leg
 
 * hold capacitor, 1 pF in ten units. 50 fC drawn at slow_cold kicks vinv by
-* about 31 mV, and the legs bring it back within 3 uV by the end of a phase
+* about 31 mV, and the legs bring it back within 15 uV by the end of a phase
 * in either mode.
 xchold1  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xchold2  vinv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
