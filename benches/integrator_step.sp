@@ -34,7 +34,7 @@ xdut   vin clk speed bit_logic clk_logic vdd vdd_logic 0 modulator
 xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
-.save v(xdut.out) v(xdut.p1e) v(xdut.p2e) v(xdut.p2) v(xdut.dac) v(xdut.vinv)
+.save v(xdut.out) v(xdut.p1e) v(xdut.p2e) v(xdut.p1eb) v(xdut.p2eb) v(xdut.p2) v(xdut.dac) v(xdut.vinv)
 .save v(xdut.xint.xnet.top) v(period) v(vdd)
 
 .control
@@ -44,13 +44,16 @@ let value = v(period)
 set per = "$&value"
 let value = v(period)/500
 set tstep = "$&value"
-* A phase ends where its early line starts to fall. The output is read 5 ns
-* earlier, ahead of the clock edge that reaches it through the phase lines a
-* nanosecond before. The top plate is read 2 ns before its switch opens.
+* A phase ends where its complementary early line (p1eb, p2eb), the first of
+* the phase lines to move, starts to rise. The output and the top plate are
+* read right there, at the crossing itself: an absolute time passed through
+* $& keeps six digits, which is a 10 ns grid late in a slow-mode run.
 let value = 0.9*v(vdd)
 set high = "$&value"
 let value = 0.5*v(vdd)
 set half = "$&value"
+let value = 0.1*v(vdd)
+set low = "$&value"
 
 * A failed meas keeps its old value, so every result is preset to an
 * impossible one and checked. A case is judged only if the DAC level holds
@@ -78,8 +81,8 @@ foreach level 0.45 0.50
       set failed = 1
     end
     let held = 1e3
-    let value = cut - 5n
-    meas tran held find v(xdut.out) at=$&value
+    let value = cut - 50n
+    meas tran held find v(xdut.out) when v(xdut.p2eb)=$low rise=1 td=$&value
 
     * end of p1: output movement and top plate
     let cut = -1
@@ -89,13 +92,12 @@ foreach level 0.45 0.50
       set failed = 1
     end
     let hold_end = 1e3
-    let value = cut - 5n
-    meas tran hold_end find v(xdut.out) at=$&value
     let top = 1e3
     let vinv = -1e3
-    let value = cut - 2n
-    meas tran top find v(xdut.xint.xnet.top) at=$&value
-    meas tran vinv find v(xdut.vinv) at=$&value
+    let value = cut - 50n
+    meas tran hold_end find v(xdut.out) when v(xdut.p1eb)=$low rise=1 td=$&value
+    meas tran top find v(xdut.xint.xnet.top) when v(xdut.p1eb)=$low rise=1 td=$&value
+    meas tran vinv find v(xdut.vinv) when v(xdut.p1eb)=$low rise=1 td=$&value
     if abs(held) gt 10 or abs(hold_end) gt 10 or abs(top - vinv) gt 10
       set failed = 1
     end
@@ -119,8 +121,8 @@ foreach level 0.45 0.50
       set failed = 1
     end
     let sampled = 1e3
-    let value = cut - 5n
-    meas tran sampled find v(xdut.out) at=$&value
+    let value = cut - 50n
+    meas tran sampled find v(xdut.out) when v(xdut.p2eb)=$low rise=1 td=$&value
     * The DAC level must hold from 150 ns after p2e rises, when its edge is
     * done, until the bottom-plate switch opens as p2 falls.
     let p2_end = -1
@@ -134,15 +136,15 @@ foreach level 0.45 0.50
     meas tran dac_low min v(xdut.dac) from=$&value to=$&p2_end
     meas tran dac_high max v(xdut.dac) from=$&value to=$&p2_end
     let level_dac = 1e3
-    let value = cut - 5n
-    meas tran level_dac find v(xdut.dac) at=$&value
+    let value = cut - 50n
+    meas tran level_dac find v(xdut.dac) when v(xdut.p2eb)=$low rise=1 td=$&value
     if abs(sampled) gt 10 or dac_high - dac_low gt $half
       set failed = 1
       echo "error: the DAC level changed within p2 of cycle $cycle"
     end
     set sampled$cycle = "$&sampled"
     set dac$cycle = "$&level_dac"
-    let value = cut - 5n - p2_start
+    let value = cut - p2_start
     set window$cycle = "$&value"
   end
 
@@ -164,8 +166,8 @@ foreach level 0.45 0.50
       set failed = 1
     end
     let before = 1e3
-    let value = cut - 5n
-    meas tran before find v(xdut.out) at=$&value
+    let value = cut - 50n
+    meas tran before find v(xdut.out) when v(xdut.p2eb)=$low rise=1 td=$&value
     let settled = -1e3
     let value = $stop - $per/100
     meas tran settled find v(xdut.out) at=$&value

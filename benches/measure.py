@@ -90,17 +90,17 @@ def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=
     """Decisions whose bit disagrees with the comparator input by more than limit.
 
     bit is 1 when the comparator input lies above vdd / 2. The integrator stops
-    integrating where its early phase p2e starts to fall (phase, read at 90 % of vdd);
+    integrating at the end of p2, whose first phase line to move is p2eb (phase);
     from there to the comparator's decision edge, the fall of p2 some 6 to 27 ns
-    later, its output is open-loop and carries switching transients of up to some
-    hundreds of millivolts for a few nanoseconds. Each bit is therefore judged against
-    the integrator's final output, read where p2e starts to fall. Each read of bit at
-    a falling clock edge (the 1.8 V side, as ones_density reads it) belongs to the last
-    decision before it. The first decision comes before the comparator's first
-    auto-zero phase, so it is not judged. Returns the read's index and the overdrive
-    (input less vdd / 2) of every bit on the wrong side, and the number of decisions
-    judged."""
-    decisions = crossings(time, phase, 0.9 * vdd, "fall")[1:]
+    later, the integrator output is open-loop and carries switching transients of up
+    to some hundreds of millivolts for a few nanoseconds. Each bit is therefore
+    judged against the integrator's final output, read where p2eb starts to rise
+    (10 % of vdd). Each read of bit at a falling clock edge (the 1.8 V side, as
+    ones_density reads it) belongs to the last decision before it. The first decision
+    comes before the comparator's first auto-zero phase, so it is not judged.
+    Returns the read's index and the overdrive (input less vdd / 2) of every bit on
+    the wrong side, and the number of decisions judged."""
+    decisions = crossings(time, phase, 0.1 * vdd, "rise")[1:]
     reads = crossings(time, clock, high / 2, "fall")
     if decisions.size == 0 or reads.size == 0:
         raise MeasureError(f"{decisions.size} decision edges and {reads.size} reads")
@@ -119,8 +119,8 @@ def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=
 
 
 def decision_inputs(time, phase, comparator_input, vdd):
-    """The integrator output where p2e (phase) starts to fall, once a cycle."""
-    decisions = crossings(time, phase, 0.9 * vdd, "fall")
+    """The integrator output where p2eb (phase) starts to rise, once a cycle."""
+    decisions = crossings(time, phase, 0.1 * vdd, "rise")
     return np.interp(decisions, time, comparator_input)
 
 

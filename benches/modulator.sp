@@ -27,7 +27,7 @@ xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
 * ---- 32 cycles to settle, 256 counted ------------------------------------------
-.save v(bit_logic) v(clk_logic) i(vdd) v(vdd) v(period) v(xdut.p2e) v(xdut.out)
+.save v(bit_logic) v(clk_logic) i(vdd) v(vdd) v(period) v(xdut.p2eb) v(xdut.out)
 .tran {per/steps} {288*per} 0 {per/steps}
 
 .control
@@ -39,7 +39,7 @@ meas tran supply_current avg i(vdd) from=$&counted_from to=$&counted_to
 let power_uw = -supply_current*v(vdd)[0]*1e6
 print power_uw
 wrdata modulator.txt v(clk_logic) v(bit_logic)
-* the integrator output is final where p2e starts to fall
-wrdata decisions.txt v(xdut.p2e) v(xdut.out)
+* the integrator output is final where p2eb starts to rise
+wrdata decisions.txt v(xdut.p2eb) v(xdut.out)
 .endc
 .end

@@ -92,22 +92,22 @@ def test_density_error_refuses_an_input_outside_full_scale():
 # ---- Decisions against their overdrive ---------------------------------------------
 
 def decided(overdrives, vdd=0.85, wrong_at=(), period=1e-6, points=40):
-    """p2, the comparator input, the clock and the bit of a loop whose bit k is decided
-    at the fall of p2 at time k * period. The input is held at vdd / 2 + overdrive
-    around each fall and at the opposite side of vdd / 2 around each rise of p2, so a
-    read at the wrong edge would see every bit as wrong."""
+    """p2eb, the comparator input, the clock and the bit of a loop whose bit k is
+    decided at the end of p2 (the rise of p2eb) at time k * period. The input is held
+    at vdd / 2 + overdrive around each end of p2 and at the opposite side of vdd / 2
+    around each start, so a read at the wrong edge would see every bit as wrong."""
     overdrives = np.asarray(overdrives, dtype=float)
     bits = (overdrives > 0).astype(int)
     for index in wrong_at:
         bits[index] = 1 - bits[index]
     time, clock, bit = clocked_bits(list(bits), period=period, points=points)
     phase = (time / period) % 1
-    p2 = np.where(phase >= 0.5, vdd, 0.0)
+    p2eb = np.where(phase >= 0.5, 0.0, vdd)
     shifted = time / period + 0.25
     cycle = np.minimum(np.floor(shifted).astype(int), len(overdrives) - 1)
     near_fall = shifted % 1 < 0.5
     comparator_input = vdd / 2 + np.where(near_fall, 1, -1) * overdrives[cycle]
-    return time, p2, comparator_input, clock, bit
+    return time, p2eb, comparator_input, clock, bit
 
 
 def alternating(count, size=0.02):
@@ -115,82 +115,82 @@ def alternating(count, size=0.02):
 
 
 def test_decisions_of_a_working_loop_are_all_right():
-    time, p2, comparator_input, clock, bit = decided(alternating(40))
-    wrong, checked = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    time, p2eb, comparator_input, clock, bit = decided(alternating(40))
+    wrong, checked = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, 0.85, 1.8)
     assert wrong == []
     assert checked == 38
 
 
 def test_a_planted_wrong_decision_is_caught_with_its_overdrive():
     overdrives = alternating(40, 0.055)
-    time, p2, comparator_input, clock, bit = decided(overdrives, wrong_at=[17])
-    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    time, p2eb, comparator_input, clock, bit = decided(overdrives, wrong_at=[17])
+    wrong, _ = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, 0.85, 1.8)
     assert [index for index, _ in wrong] == [15]
     assert wrong[0][1] == pytest.approx(overdrives[17], abs=1e-6)
 
 
 def test_the_decision_before_the_first_auto_zero_is_not_judged():
-    time, p2, comparator_input, clock, bit = decided(alternating(40, 0.055), wrong_at=[1])
-    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    time, p2eb, comparator_input, clock, bit = decided(alternating(40, 0.055), wrong_at=[1])
+    wrong, _ = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, 0.85, 1.8)
     assert wrong == []
-    time, p2, comparator_input, clock, bit = decided(alternating(40, 0.055), wrong_at=[2])
-    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    time, p2eb, comparator_input, clock, bit = decided(alternating(40, 0.055), wrong_at=[2])
+    wrong, _ = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, 0.85, 1.8)
     assert [index for index, _ in wrong] == [0]
 
 
 def test_a_wrong_decision_inside_the_limit_is_allowed():
     overdrives = alternating(40, 0.02)
     overdrives[9] = -0.003
-    time, p2, comparator_input, clock, bit = decided(overdrives, wrong_at=[9])
-    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    time, p2eb, comparator_input, clock, bit = decided(overdrives, wrong_at=[9])
+    wrong, _ = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, 0.85, 1.8)
     assert wrong == []
     overdrives[9] = -0.007
-    time, p2, comparator_input, clock, bit = decided(overdrives, wrong_at=[9])
-    wrong, _ = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    time, p2eb, comparator_input, clock, bit = decided(overdrives, wrong_at=[9])
+    wrong, _ = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, 0.85, 1.8)
     assert len(wrong) == 1
 
 
 def test_a_swapped_polarity_makes_every_decision_wrong():
-    time, p2, comparator_input, clock, bit = decided(alternating(40))
-    wrong, checked = measure.wrong_decisions(time, p2, comparator_input, clock, 1.8 - bit, 0.85, 1.8)
+    time, p2eb, comparator_input, clock, bit = decided(alternating(40))
+    wrong, checked = measure.wrong_decisions(time, p2eb, comparator_input, clock, 1.8 - bit, 0.85, 1.8)
     assert len(wrong) == checked
 
 
-def test_decisions_are_read_at_the_fall_of_p2_not_its_rise():
+def test_decisions_are_read_at_the_end_of_p2_not_its_start():
     signs = np.where(np.random.default_rng(7).random(80) < 0.5, -1.0, 1.0)
-    time, p2, comparator_input, clock, bit = decided(0.02 * signs)
-    wrong, checked = measure.wrong_decisions(time, p2, comparator_input, clock, bit, 0.85, 1.8)
+    time, p2eb, comparator_input, clock, bit = decided(0.02 * signs)
+    wrong, checked = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, 0.85, 1.8)
     assert wrong == []
-    wrong, checked = measure.wrong_decisions(time, 0.85 - p2, comparator_input, clock, bit, 0.85, 1.8)
+    wrong, checked = measure.wrong_decisions(time, 0.85 - p2eb, comparator_input, clock, bit, 0.85, 1.8)
     assert len(wrong) > checked / 4
 
 
 def test_decisions_are_read_before_the_kick_of_the_edge_itself():
-    # p2 falls over a tenth of the period, and halfway down the switching kicks the
+    # p2eb rises over a tenth of the period, and halfway up the switching kicks the
     # input 40 mV to the other side of vdd / 2; the bit follows the value before.
     vdd, period, points = 0.85, 1e-6, 40
     overdrives = alternating(40, 0.02)
     time, _, _, clock, bit = decided(overdrives, vdd=vdd, period=period, points=points)
     cycle_time = (time / period) % 1
-    p2 = np.where(cycle_time >= 0.5, vdd, np.clip(vdd * (1 - cycle_time / 0.1), 0, vdd))
+    p2eb = vdd - np.where(cycle_time >= 0.5, vdd, np.clip(vdd * (1 - cycle_time / 0.1), 0, vdd))
     cycle = np.minimum(np.floor(time / period + 0.25).astype(int), len(overdrives) - 1)
     kicked = (cycle_time >= 0.05) & (cycle_time < 0.25)
     comparator_input = vdd / 2 + overdrives[cycle] - np.where(kicked, 2 * overdrives[cycle], 0)
-    wrong, checked = measure.wrong_decisions(time, p2, comparator_input, clock, bit, vdd, 1.8)
+    wrong, checked = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, vdd, 1.8)
     assert wrong == [] and checked > 30
-    assert measure.decision_inputs(time, p2, comparator_input, vdd) == pytest.approx(vdd / 2 + overdrives)
+    assert measure.decision_inputs(time, p2eb, comparator_input, vdd) == pytest.approx(vdd / 2 + overdrives)
 
 
 def test_decisions_need_their_edges():
-    time, p2, comparator_input, clock, bit = decided(alternating(40))
+    time, p2eb, comparator_input, clock, bit = decided(alternating(40))
     with pytest.raises(measure.MeasureError):
-        measure.wrong_decisions(time, np.zeros_like(p2), comparator_input, clock, bit, 0.85, 1.8)
+        measure.wrong_decisions(time, np.zeros_like(p2eb), comparator_input, clock, bit, 0.85, 1.8)
 
 
 def test_decision_inputs_are_read_at_each_fall_of_p2():
     overdrives = alternating(20)
-    time, p2, comparator_input, _, _ = decided(overdrives)
-    values = measure.decision_inputs(time, p2, comparator_input, 0.85)
+    time, p2eb, comparator_input, _, _ = decided(overdrives)
+    values = measure.decision_inputs(time, p2eb, comparator_input, 0.85)
     assert values == pytest.approx(0.425 + overdrives[1:], abs=1e-9)
 
 
@@ -332,9 +332,9 @@ def run_post(name, folder, **environment):
 
 
 def write_modulator_run(folder, overdrives, wrong_at=()):
-    time, p2, comparator_input, clock, bit = decided(overdrives, wrong_at=wrong_at)
+    time, p2eb, comparator_input, clock, bit = decided(overdrives, wrong_at=wrong_at)
     write_table(folder / "modulator.txt", time, clock, bit)
-    write_table(folder / "decisions.txt", time, p2, comparator_input)
+    write_table(folder / "decisions.txt", time, p2eb, comparator_input)
 
 
 def three_in_four(count):
