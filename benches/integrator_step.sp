@@ -45,9 +45,10 @@ set per = "$&value"
 let value = v(period)/500
 set tstep = "$&value"
 * A phase ends where its complementary early line (p1eb, p2eb), the first of
-* the phase lines to move, starts to rise. The output and the top plate are
-* read right there, at the crossing itself: an absolute time passed through
-* $& keeps six digits, which is a 10 ns grid late in a slow-mode run.
+* the phase lines to move, starts to rise. The clock edge disturbs the output
+* from a few nanoseconds before that, so the output and the top plate are read
+* 20 ns earlier. An absolute time passed through $& keeps six digits, a 10 ns
+* grid late in a slow-mode run, so no read is placed closer to an edge.
 let value = 0.9*v(vdd)
 set high = "$&value"
 let value = 0.5*v(vdd)
@@ -82,7 +83,13 @@ foreach level 0.45 0.50
     end
     let held = 1e3
     let value = cut - 50n
-    meas tran held find v(xdut.out) when v(xdut.p2eb)=$low rise=1 td=$&value
+    let edge = -1
+    meas tran edge when v(xdut.p2eb)=$low rise=1 td=$&value
+    if edge lt 0
+      set failed = 1
+    end
+    let value = edge - 20n
+    meas tran held find v(xdut.out) at=$&value
 
     * end of p1: output movement and top plate
     let cut = -1
@@ -95,9 +102,15 @@ foreach level 0.45 0.50
     let top = 1e3
     let vinv = -1e3
     let value = cut - 50n
-    meas tran hold_end find v(xdut.out) when v(xdut.p1eb)=$low rise=1 td=$&value
-    meas tran top find v(xdut.xint.xnet.top) when v(xdut.p1eb)=$low rise=1 td=$&value
-    meas tran vinv find v(xdut.vinv) when v(xdut.p1eb)=$low rise=1 td=$&value
+    let edge = -1
+    meas tran edge when v(xdut.p1eb)=$low rise=1 td=$&value
+    if edge lt 0
+      set failed = 1
+    end
+    let value = edge - 20n
+    meas tran hold_end find v(xdut.out) at=$&value
+    meas tran top find v(xdut.xint.xnet.top) at=$&value
+    meas tran vinv find v(xdut.vinv) at=$&value
     if abs(held) gt 10 or abs(hold_end) gt 10 or abs(top - vinv) gt 10
       set failed = 1
     end
@@ -122,7 +135,14 @@ foreach level 0.45 0.50
     end
     let sampled = 1e3
     let value = cut - 50n
-    meas tran sampled find v(xdut.out) when v(xdut.p2eb)=$low rise=1 td=$&value
+    let edge = -1
+    meas tran edge when v(xdut.p2eb)=$low rise=1 td=$&value
+    if edge lt 0
+      set failed = 1
+    end
+    let value = edge - 20n
+    meas tran sampled find v(xdut.out) at=$&value
+    set readtime = "$&value"
     * The DAC level must hold from 150 ns after p2e rises, when its edge is
     * done, until the bottom-plate switch opens as p2 falls.
     let p2_end = -1
@@ -136,15 +156,14 @@ foreach level 0.45 0.50
     meas tran dac_low min v(xdut.dac) from=$&value to=$&p2_end
     meas tran dac_high max v(xdut.dac) from=$&value to=$&p2_end
     let level_dac = 1e3
-    let value = cut - 50n
-    meas tran level_dac find v(xdut.dac) when v(xdut.p2eb)=$low rise=1 td=$&value
+    meas tran level_dac find v(xdut.dac) at=$readtime
     if abs(sampled) gt 10 or dac_high - dac_low gt $half
       set failed = 1
       echo "error: the DAC level changed within p2 of cycle $cycle"
     end
     set sampled$cycle = "$&sampled"
     set dac$cycle = "$&level_dac"
-    let value = cut - p2_start
+    let value = $readtime - p2_start
     set window$cycle = "$&value"
   end
 
@@ -167,7 +186,13 @@ foreach level 0.45 0.50
     end
     let before = 1e3
     let value = cut - 50n
-    meas tran before find v(xdut.out) when v(xdut.p2eb)=$low rise=1 td=$&value
+    let edge = -1
+    meas tran edge when v(xdut.p2eb)=$low rise=1 td=$&value
+    if edge lt 0
+      set failed = 1
+    end
+    let value = edge - 20n
+    meas tran before find v(xdut.out) at=$&value
     let settled = -1e3
     let value = $stop - $per/100
     meas tran settled find v(xdut.out) at=$&value

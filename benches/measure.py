@@ -86,21 +86,27 @@ def ones_density(time, clock, bit, high, skip=32, count=256):
     return ones / count, ones
 
 
+def decision_times(time, phase, vdd, lead=20e-9):
+    """Where the integrator output is final, once a cycle: lead before the complementary
+    early phase p2eb (phase), the first phase line to move at the end of p2, starts to
+    rise (10 % of vdd). The clock edge disturbs the output from a few nanoseconds
+    before that crossing."""
+    return crossings(time, phase, 0.1 * vdd, "rise") - lead
+
+
 def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=5e-3):
     """Decisions whose bit disagrees with the comparator input by more than limit.
 
-    bit is 1 when the comparator input lies above vdd / 2. The integrator stops
-    integrating at the end of p2, whose first phase line to move is p2eb (phase);
-    from there to the comparator's decision edge, the fall of p2 some 6 to 27 ns
-    later, the integrator output is open-loop and carries switching transients of up
-    to some hundreds of millivolts for a few nanoseconds. Each bit is therefore
-    judged against the integrator's final output, read where p2eb starts to rise
-    (10 % of vdd). Each read of bit at a falling clock edge (the 1.8 V side, as
-    ones_density reads it) belongs to the last decision before it. The first decision
-    comes before the comparator's first auto-zero phase, so it is not judged.
-    Returns the read's index and the overdrive (input less vdd / 2) of every bit on
-    the wrong side, and the number of decisions judged."""
-    decisions = crossings(time, phase, 0.1 * vdd, "rise")[1:]
+    bit is 1 when the comparator input lies above vdd / 2. From the end of p2 to the
+    comparator's decision edge, the fall of p2 some 6 to 27 ns later, the integrator
+    output is open-loop and carries switching transients of up to some hundreds of
+    millivolts for a few nanoseconds. Each bit is therefore judged against the
+    integrator's final output at decision_times. Each read of bit at a falling clock
+    edge (the 1.8 V side, as ones_density reads it) belongs to the last decision
+    before it. The first decision comes before the comparator's first auto-zero
+    phase, so it is not judged. Returns the read's index and the overdrive (input
+    less vdd / 2) of every bit on the wrong side, and the number of decisions judged."""
+    decisions = decision_times(time, phase, vdd)[1:]
     reads = crossings(time, clock, high / 2, "fall")
     if decisions.size == 0 or reads.size == 0:
         raise MeasureError(f"{decisions.size} decision edges and {reads.size} reads")
@@ -119,8 +125,8 @@ def wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high, limit=
 
 
 def decision_inputs(time, phase, comparator_input, vdd):
-    """The integrator output where p2eb (phase) starts to rise, once a cycle."""
-    decisions = crossings(time, phase, 0.1 * vdd, "rise")
+    """The integrator output at decision_times."""
+    decisions = decision_times(time, phase, vdd)
     return np.interp(decisions, time, comparator_input)
 
 

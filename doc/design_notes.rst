@@ -2,9 +2,10 @@
 fagusdelta design notes
 ==========================
 
-Each entry is a design failure met while building the first transistor-level cut, with
-its cause and its fix. Figures come from schematic simulation in ngspice with the kit's
-models, from scratch runs of the named bench at the named corner.
+Each entry is a design failure met while building the transistor-level modulator, with
+its cause and its fix. Sections 1 to 6 hold the first cut, section 7 the repairs made
+after it. Figures come from schematic simulation in ngspice with the kit's models, from
+scratch runs of the named bench at the named corner.
 
 1 Integrator
 ============
@@ -44,7 +45,8 @@ asymmetric; the whole modulator showed a density error of 0.023 at mid-scale at
 typical in fast mode.
 
 Fix: legs of 0.75 um and 4.5 um at the same L of 1 um, which halves the gate capacitance
-and the leg current at the same gain, and improves the p1 margin.
+and the leg current at the same gain, and improves the p1 margin. (These legs were later
+found starved at slow_cold, see 7.2.)
 
 1.4 p1 loop margin under 60 degrees
 -----------------------------------
@@ -257,3 +259,129 @@ input-referred at typical from the CDS residual) and the comparator's.
 At fs, 0.8 V, 70 C in slow mode the amplifier's gain at its own trip point is 25.9 dB;
 the trip point sits at 0.633 V, above the output range, where the gain at the range
 edges is 28.6 dB (top) and 27.5 dB (bottom). The amp bench prints the lowest of the three.
+
+7 Repairs of the first cut
+==========================
+
+7.1 The comparator raced its own delay lines
+--------------------------------------------
+
+The first comparator sequenced a copy stage and its hold latch through delay lines of
+L 8 um and 3 um into 5 fF (7 ns to 50 ns over the corners), of the order of the
+simulator's time step. The decision check added to the whole-circuit measure (7.8) found
+15 bits decided against an overdrive of 5.6 mV to 15.9 mV in one 288-cycle run at
+typical, 320 kHz, mid-scale (density error 0.043).
+
+Fix: the comparator was rebuilt around one edge. A clocked copy of the auto-zeroed
+preamplifier drives a regenerative latch in p2, the fall of p2 turns the copy off and the
+latch's feedback on together, and a NAND SR latch takes the result in p1 only and holds
+it through the next p2. The far plates of the VDD/2 pair are parked on the rails and
+joined to the input by interlocked gates, each waiting for the one before it. In the
+comparator bench the smallest timing margin is 32 ns at slow_cold against an
+edge-to-edge spread of 1.7 ns (19 times), and no decision is wrong at 2 mV or more at the
+three corners in either mode.
+
+7.2 The amplifier legs were starved at slow_cold
+------------------------------------------------
+
+One leg of 0.75/1 um and 4.5/1 um settled the integrator with a time constant near 5 us
+at slow_cold against 25 us half periods, and sixteen legs likewise in fast mode. Widening
+does not help, because all sixteen gates load the amplifier input in both modes. Fix:
+L 0.8 um at 1.5 times the W/L (nfet 0.9/0.8 um, pfet 5.4/0.8 um), since gm per unit of
+gate capacitance goes as 1/L² in weak inversion. The p2 crossover at slow_cold rose from
+38 kHz to 51 kHz in slow mode (3.1 us) and from 676 kHz to 934 kHz in fast mode (170 ns),
+against 4.5 us and 275 ns needed. The gain at fast_hot fell by about 2 dB, to 29.1 dB.
+
+7.3 The switches at Vinv nodes did not conduct at slow_cold
+-----------------------------------------------------------
+
+Near 0.4 V at ss, 0 C and 0.8 V both halves of a transmission gate are at or below
+threshold, and the top plate ended p1 2.6 mV from vinv in fast mode. Fix: the four
+switches at vinv nodes are single minimum nfets whose gates are driven by a boosted
+clock. A 50 fF pump capacitor, recharged to vdd while its phase is low, is lifted by vdd
+through a NOR plate driver, and an output stage between the pump node and vss drives the
+gates to 1.39 V (slow_cold) to 1.43 V (fast_hot). Every charge comes from vdd and none
+from the summing node. The top plate now ends p1 within 0.03 mV of vinv at slow_cold in
+fast mode.
+
+7.4 The booster's recharge pfet leaked the boosted node
+-------------------------------------------------------
+
+With a low-threshold recharge pfet the boosted level fell from 1.38 V to 0.90 V within
+12 us at fast_hot in slow mode. Fix: a standard-threshold pfet_01v8, gated by the output.
+A 32 fF pump gave only 1.29 V at fast_hot, so the pump is 50 fF.
+
+7.5 The off DAC switch leaked into the sampled input
+----------------------------------------------------
+
+The bottom-plate transmission gate's low-threshold pfet at L 0.35 um leaked 0.73 uA at
+fast_hot while the DAC was high, and the sample of a 0.450 V input came out at 0.457 V,
+a +10 mV offset. Fix: W 28 um at L 0.5 um, which leaks 81 nA and leaves the p2 residual
+at slow_cold unchanged.
+
+7.6 Vinv followed the bitstream at slow_cold
+--------------------------------------------
+
+The first cut's replica legs were as starved as the amplifier's (7.2). With the new legs
+in the replica, Vinv at the end of p1 still alternates with the bit by 0.70 mV at
+slow_cold in fast mode, inside the 1 mV window, and settles in 3 cycles. The replica alone
+recovers from a 50 fC kick to 2 uV by the end of a fast-mode phase; inside the modulator
+the recovery is set by the switches at the vinv nodes.
+
+7.7 Disabled legs leak at fs, 0.8 V, 70 C
+-----------------------------------------
+
+The low-threshold source switches of the fifteen disabled legs leak 1.2 uA at fast_hot.
+At fs, 0.8 V, 70 C this moves the slow-mode trip point to 0.635 V and leaves 25.0 dB of
+gain there; at the edges of the output range the gain is 27.5 dB and more.
+Standard-threshold source switches gave 27.2 dB at the trip point, but the slow-mode
+density moved by 0.035 to 0.043 in the runs that tried them. Those runs still used the
+first comparator (7.1), so the density shift is not settled. The low-threshold switches
+are kept, and the crossing is listed in ``signoff/pending``.
+
+7.8 The integrator output is open-loop at the decision edge
+-----------------------------------------------------------
+
+The whole-circuit measure now fails any bit that disagrees with the comparator input by
+more than 5 mV. Read at the fall of p2, it flagged correct decisions: once the top-plate
+switches open at the end of p2, the amplifier has no feedback until p1, and the
+integrator output swings by up to 300 mV within a few nanoseconds in slow mode (30 mV in
+fast mode) before the comparator's edge. In slow mode the clock edge moves the output
+from about 3 ns before p2eb starts to rise. The comparator's input network does not follow
+these transients, and every bit agreed with the output 20 ns before that edge in the runs
+made. The measure therefore reads the output 20 ns before p2eb starts to rise, where the
+integration is complete, and a test holds that a transient from 5 ns before the edge is
+not read.
+
+7.9 The comparator's far-plate kick was remembered at slow_cold
+---------------------------------------------------------------
+
+Joining the far plates to the input in p2 lifted pre_in by 22 mV to 54 mV for a few
+hundred nanoseconds, and a preamplifier at L 1 um took about 2 us to forget it, so inputs
+of -5 mV to -1 mV were decided as ones at slow_cold in fast mode. Fix: the far plates are
+shorted together first and joined to the input afterwards, the short pair is 3 um and the
+input pair 2 um wide, and the preamplifier and its copy are at L 0.6 um. A direct input
+switch on far_high leaked 11 mV into it at fast_hot and was removed, and narrower or
+stacked short pfets slowed the sharing and brought the slow_cold errors back.
+
+7.10 Numerical traps in the benches
+-----------------------------------
+
+Several bench figures rested on ngspice details rather than on the circuit.
+
+- A time passed through ``$&`` keeps six significant digits, a 10 ns grid late in a
+  slow-mode run, and a read meant for 5 ns before an edge fell inside it (6.0 % step
+  error where the waveform gave 0.35 %). Reads near an edge are now taken at a crossing
+  or from a crossing 20 ns back.
+- Vectors made with ``let`` before a ``tran`` are not seen in the new plot, so running
+  maxima are kept as control variables; ``compose ... values a -b`` reads a subtraction,
+  so negative values are put in parentheses.
+- In the comparator bench the solver took one 3 ns step across the p2 and p2b edges at
+  320 kHz, so the measured edge spread wandered from 0.4 ns to 8 ns, and with trapezoidal
+  integration and large steps the hold latch flipped within one step at sf 70 C and
+  slow_cold at 20 kHz while a run at a tenth of the step held it within 1 mV. The
+  comparator bench runs with trtol 1, Gear integration and reltol 1e-4, checked against
+  a run at half the step.
+- Once the network was its own subcircuit, the loop bench's summing node sat at 0 V at
+  the operating point. It is now a port of the network, tied to vinv through a 1e15 H
+  inductor.

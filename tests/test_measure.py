@@ -166,19 +166,26 @@ def test_decisions_are_read_at_the_end_of_p2_not_its_start():
 
 
 def test_decisions_are_read_before_the_kick_of_the_edge_itself():
-    # p2eb rises over a tenth of the period, and halfway up the switching kicks the
-    # input 40 mV to the other side of vdd / 2; the bit follows the value before.
-    vdd, period, points = 0.85, 1e-6, 40
+    # p2eb rises over a tenth of the period; from 5 ns before it starts, the clock
+    # edge kicks the input 40 mV to the other side of vdd / 2. The bit follows the
+    # value before.
+    vdd, period, points = 0.85, 1e-6, 400
     overdrives = alternating(40, 0.02)
     time, _, _, clock, bit = decided(overdrives, vdd=vdd, period=period, points=points)
     cycle_time = (time / period) % 1
     p2eb = vdd - np.where(cycle_time >= 0.5, vdd, np.clip(vdd * (1 - cycle_time / 0.1), 0, vdd))
     cycle = np.minimum(np.floor(time / period + 0.25).astype(int), len(overdrives) - 1)
-    kicked = (cycle_time >= 0.05) & (cycle_time < 0.25)
+    kicked = (cycle_time >= 0.995) | (cycle_time < 0.25)
     comparator_input = vdd / 2 + overdrives[cycle] - np.where(kicked, 2 * overdrives[cycle], 0)
     wrong, checked = measure.wrong_decisions(time, p2eb, comparator_input, clock, bit, vdd, 1.8)
     assert wrong == [] and checked > 30
-    assert measure.decision_inputs(time, p2eb, comparator_input, vdd) == pytest.approx(vdd / 2 + overdrives)
+    assert measure.decision_inputs(time, p2eb, comparator_input, vdd)[1:] == pytest.approx(vdd / 2 + overdrives[1:])
+
+
+def test_decision_times_lead_the_rise_of_p2eb():
+    time = np.linspace(0, 1e-6, 1001)
+    p2eb = np.clip((time - 0.5e-6) / 10e-9, 0, 1) * 0.85
+    assert measure.decision_times(time, p2eb, 0.85) == pytest.approx([0.501e-6 - 20e-9], abs=1e-11)
 
 
 def test_decisions_need_their_edges():
