@@ -31,7 +31,7 @@ gmid:
 
 # ---- Short benches at the crossings, outside the signoff corners -----------------------
 CROSSINGS := ss_hot ff_hot_low ff_cold_low sf_hot fs_hot tt_passives_slow tt_passives_fast
-SHORT     := amp loop vinv_startup integrator_step
+SHORT     := amp loop comparator vinv_startup integrator_step
 
 crossings:
 	mkdir -p build/crossings

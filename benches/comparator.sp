@@ -85,7 +85,7 @@ cwire_in  in  0 10f
 cwire_bit bit 0 10f
 
 .save v(p1) v(p1b) v(p2) v(p2b) v(bit) v(in) v(xdut.latch) v(xdut.latch_b)
-.save v(xdut.set_b) v(xdut.reset_b) v(xdut.park) i(vcmp) v(period) v(vdd)
+.save v(xdut.held) v(xdut.park) i(vcmp) v(period) v(vdd)
 * The phase edges take a nanosecond or two and the clock generator fires them
 * tens of nanoseconds after a source breakpoint, when the step has grown again,
 * so the truncation error is held tighter than usual to resolve their spread.
@@ -218,13 +218,9 @@ while j lt 30
   meas tran d_p2      trig v(p1) val=$&half fall=1 td=$&edge targ v(p2)  val=$&half rise=1 td=$&edge
   meas tran d_p2b_end trig v(p1) val=$&half fall=1 td=$&edge targ v(p2b) val=$&half fall=1 td=$&edge
   meas tran d_park    trig v(p1) val=$&half fall=1 td=$&edge targ v(xdut.park) val=$&half fall=1 td=$&edge
-  if decided
-    meas tran d_closed trig v(p1) val=$&half fall=1 td=$&edge targ v(xdut.set_b) val=$&high rise=1 td=$&edge
-  else
-    meas tran d_closed trig v(p1) val=$&half fall=1 td=$&edge targ v(xdut.reset_b) val=$&high rise=1 td=$&edge
-  end
+  meas tran d_closed trig v(p1) val=$&half fall=1 td=$&edge targ v(p1b) val=$&high rise=1 td=$&edge
 
-  * hold closed before the copy takes the latch again
+  * hold switch open before the copy takes the latch again
   let margin = d_p2b_end - d_closed
   if margin lt hold_margin_ns
     let hold_margin_ns = margin

@@ -139,6 +139,20 @@ def step_agreement(coarse, fine, cycles=64):
     return float(np.max(np.abs(coarse[:cycles] - fine[:cycles])))
 
 
+def unheld_bits(time, phase, clock, bit, vdd, high):
+    """Reads of bit (at falling clock edges) after which bit has another level by the
+    end of the following p2, where the DAC has used it. Returns their indices."""
+    ends = decision_times(time, phase, vdd)
+    reads = crossings(time, clock, high / 2, "fall")
+    following = np.searchsorted(ends, reads)
+    kept = following < ends.size
+    if np.count_nonzero(kept) < 2:
+        raise MeasureError("fewer than two reads are followed by the end of a p2")
+    read_level = np.interp(reads[kept], time, bit) > high / 2
+    held_level = np.interp(ends[following[kept]], time, bit) > high / 2
+    return [int(index) for index in np.nonzero(read_level != held_level)[0]]
+
+
 def density_error(density, dc_input):
     """Distance from the ideal ones-density (1 + x) / 2 of a DC input x in full scale."""
     if not -1 <= dc_input <= 1:
@@ -226,7 +240,8 @@ def step_error(before, settled, sampled):
 # ---- Bench posts ---------------------------------------------------------------
 
 def check_decisions(folder, clock_time, clock, bit, high):
-    """Fails the run on any bit decided against an overdrive above 5 mV."""
+    """Fails the run on any bit decided against an overdrive above 5 mV, and on any
+    bit that does not hold until the DAC has used it."""
     time, (phase, comparator_input) = read_columns(folder / "decisions.txt", 2)
     vdd = environment_number("SIGNOFF_VDD")
     clock = np.interp(time, clock_time, clock)
@@ -236,6 +251,10 @@ def check_decisions(folder, clock_time, clock, bit, high):
     if wrong:
         listed = ", ".join(f"read {index} at {overdrive * 1e3:+.1f} mV" for index, overdrive in wrong[:10])
         raise MeasureError(f"{len(wrong)} bits disagree with their comparator input: {listed}")
+    unheld = unheld_bits(time, phase, clock, bit, vdd, high)
+    if unheld:
+        raise MeasureError(f"{len(unheld)} bits change before the end of the p2 that uses them: "
+                           f"reads {', '.join(str(index) for index in unheld[:10])}")
 
 
 def post_modulator(folder):

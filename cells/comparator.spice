@@ -94,24 +94,31 @@ cwire_latch     latch     vss   1f
 cwire_latch_b   latch_b   vss   1f
 
 * ---- Hold ----
-* The set and reset gates listen to the latch in p1 only.
-xset_na    set_b     p1        set_m     vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xset_nb    set_m     latch     vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xset_pa    set_b     p1        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
-xset_pb    set_b     latch     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as set_pa
-xreset_na  reset_b   p1        reset_m   vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xreset_nb  reset_m   latch_b   vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xreset_pa  reset_b   p1        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
-xreset_pb  reset_b   latch_b   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as reset_pa
-xbit_na    bit       set_b     bit_m     vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives 20 fF
-xbit_nb    bit_m     bitb      vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives 20 fF
-xbit_pa    bit       set_b     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives 20 fF
-xbit_pb    bit       bitb      vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives 20 fF
-xbitb_na   bitb      reset_b   bitb_m    vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as bit
-xbitb_nb   bitb_m    bit       vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as bit
-xbitb_pa   bitb      reset_b   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as bit
-xbitb_pb   bitb      bit       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as bit
+* The decision is kept as charge on held rather than in a second bistable:
+* in whole-circuit runs a static set-reset latch here flipped within the one
+* time step in which the regenerative latch crossed over in mid-p2, with its
+* set and reset inputs high on both sides of the step. Outside p1 the keeper
+* drives mid to the level of held, so the open switch between them carries no
+* leakage, and no loop through held is closed in any phase.
+xhbuf_n    hold_in   latch     vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ keeps held's charge off the latch
+xhbuf_p    hold_in   latch     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.68  l=0.5   ad=0.487  as=0.487  pd=3.7   ps=3.7   $ as hbuf_n, L 0.5 against leakage
+xpass_n    mid       p1        hold_in   vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
+xpass_p    mid       p1b       hold_in   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
+xhold_n    held      p1        mid       vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
+xhold_p    held      p1b       mid       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
+xhold_c    held      vss                           sky130_fd_pr__cap_mim_m3_1   w=3.2   l=3.2                                         $ 20 fF
+xkeep_pa   keep_p    bit       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, off in p1
+xkeep_pb   mid       p1        keep_p    vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as keep_pa
+xkeep_nb   mid       p1b       keep_n    vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as keep_pa
+xkeep_na   keep_n    bit       vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as keep_pa
+xbit_n     bit       held      vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives the DAC and level shifter
+xbit_p     bit       held      vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.68  l=0.5   ad=0.487  as=0.487  pd=3.7   ps=3.7   $ as bit_n, L 0.5 against leakage
+xbitb_n    bitb      bit       vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xbitb_p    bitb      bit       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
 * Estimated wire load until the block is drawn
+cwire_held      held      vss   1f
+cwire_mid       mid       vss   1f
+cwire_hold_in   hold_in   vss   1f
 cwire_bit       bit       vss   2f
 cwire_bitb      bitb      vss   2f
 

@@ -273,9 +273,9 @@ simulator's time step. The decision check added to the whole-circuit measure (7.
 typical, 320 kHz, mid-scale (density error 0.043).
 
 Fix: the comparator was rebuilt around one edge. A clocked copy of the auto-zeroed
-preamplifier drives a regenerative latch in p2, the fall of p2 turns the copy off and the
-latch's feedback on together, and a NAND SR latch takes the result in p1 only and holds
-it through the next p2. The far plates of the VDD/2 pair are parked on the rails and
+preamplifier drives a regenerative latch in p2, and the fall of p2 turns the copy off and
+the latch's feedback on together. The result is passed in p1 only onto a 20 fF hold node
+that drives the bit (7.11). The far plates of the VDD/2 pair are parked on the rails and
 joined to the input by interlocked gates, each waiting for the one before it. In the
 comparator bench the smallest timing margin is 32 ns at slow_cold against an
 edge-to-edge spread of 1.7 ns (19 times), and no decision is wrong at 2 mV or more at the
@@ -385,3 +385,28 @@ Several bench figures rested on ngspice details rather than on the circuit.
 - Once the network was its own subcircuit, the loop bench's summing node sat at 0 V at
   the operating point. It is now a port of the network, tied to vinv through a 1e15 H
   inductor.
+
+7.11 A set-reset hold latch flipped in mid-p2
+---------------------------------------------
+
+The first form of the new comparator held the bit in a NAND set-reset latch that listened
+in p1 only. Whole-circuit runs showed bits that were read correctly at the clock's falling
+edge and had changed before the end of the next p2, so the DAC used the other level: 24
+bits in one 288-cycle run at typical, 20 kHz, a quarter of full scale (density error 0.098),
+and one or two in each 320 kHz run. The hold latch flipped within the one time step in
+which the regenerative latch crossed over as the integrator output passed VDD/2 in mid-p2,
+with its set and reset inputs high on both sides of the step. Gear integration, reltol
+1e-4, trtol 1, 5 fF on the set and reset nodes, and 20 fF or 50 fF on bit and bitb all
+left flips in a 60-cycle run at 20 kHz; a run at a thousandth of the period left one.
+
+Fix: no second bistable. The decision passes in p1 through a buffer and two switches onto
+a 20 fF hold node that drives the bit inverter. Outside p1 a clocked keeper drives the node
+between the two switches to the hold node's own level, so the open switch carries no
+leakage and no loop through the hold node is closed in any phase. The same 60-cycle run
+shows no flip. A first try with one standard-threshold switch leaked the hold node across
+the threshold 7.6 us into a 25 us phase at fast_hot; at L 0.5 um the same switch did not
+pass at slow_cold; and driving a 50 fF node straight from the regenerative latch turned
+decisions back at slow_cold, so the buffer stays.
+
+The whole-circuit measure now also fails any bit that changes between its read at the
+falling clock edge and the end of the following p2, where the DAC has used it.

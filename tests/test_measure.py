@@ -188,6 +188,20 @@ def test_decision_times_lead_the_rise_of_p2eb():
     assert measure.decision_times(time, p2eb, 0.85) == pytest.approx([0.501e-6 - 20e-9], abs=1e-11)
 
 
+def test_a_bit_that_holds_through_p2_passes():
+    time, p2eb, _, clock, bit = decided(alternating(40))
+    assert measure.unheld_bits(time, p2eb, clock, bit, 0.85, 1.8) == []
+
+
+def test_a_bit_that_flips_within_the_following_p2_is_caught():
+    # The bit of cycle 12 is read right, then drops 0.6 periods later, inside p2.
+    overdrives = np.full(40, 0.02)
+    time, p2eb, _, clock, bit = decided(overdrives)
+    flipped = (time > 12.85e-6) & (time < 13.3e-6)
+    bit = np.where(flipped, 0.0, bit)
+    assert measure.unheld_bits(time, p2eb, clock, bit, 0.85, 1.8) == [12]
+
+
 def test_decisions_need_their_edges():
     time, p2eb, comparator_input, clock, bit = decided(alternating(40))
     with pytest.raises(measure.MeasureError):
@@ -362,6 +376,17 @@ def test_modulator_post_fails_on_a_wrong_decision(tmp_path):
     done = run_post("modulator", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
     assert done.returncode != 0
     assert "1 bits disagree" in done.stderr
+
+
+def test_modulator_post_fails_on_a_bit_that_does_not_hold(tmp_path):
+    overdrives = np.concatenate([np.full(32, 0.03), three_in_four(260)])
+    time, p2eb, comparator_input, clock, bit = decided(overdrives)
+    bit = np.where((time > 100.9e-6) & (time < 101.2e-6), 1.8 - bit, bit)
+    write_table(tmp_path / "modulator.txt", time, clock, bit)
+    write_table(tmp_path / "decisions.txt", time, p2eb, comparator_input)
+    done = run_post("modulator", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
+    assert done.returncode != 0
+    assert "change before the end of the p2" in done.stderr
 
 
 def test_modulator_post_fails_without_its_input(tmp_path):
