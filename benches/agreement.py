@@ -33,16 +33,25 @@ def deck_text(header, netlist, speed, dc_input, steps=None):
     return text
 
 
+def run_deck(folder, name, text):
+    """Runs one deck in folder with ngspice and returns its standard output. The log
+    goes beside the deck; a failed run raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
+        raise measure.MeasureError(f"ngspice failed on {deck}; see {name}.log")
+    return done.stdout
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = folder / "agreement.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0,
-                               measure.environment_number("SIGNOFF_DC_INPUT")))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "agreement.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
-        raise measure.MeasureError(f"ngspice failed on {deck}; see agreement.log")
-    power = re.search(r"(?m)^power_uw\s*=\s*(\S+)", done.stdout)
+    output = run_deck(folder, "agreement",
+                      deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0,
+                                measure.environment_number("SIGNOFF_DC_INPUT")))
+    power = re.search(r"(?m)^power_uw\s*=\s*(\S+)", output)
     time, (clock, bit) = measure.read_columns(folder / "modulator.txt", 2)
     high = measure.environment_number("SIGNOFF_VDD_LOGIC")
     density, ones = measure.ones_density(time, clock, bit, high)
@@ -54,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.run_command(main))

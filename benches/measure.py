@@ -294,6 +294,17 @@ def post_loop(folder):
 POSTS = {"modulator": post_modulator, "vinv_startup": post_vinv_startup, "loop": post_loop}
 
 
+def run_command(main):
+    """Runs a command bench's main and returns its exit status: 1, with the reason on
+    standard error, when a measure or a setting it needs fails."""
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in POSTS:
         print(f"usage: measure.py {{{'|'.join(POSTS)}}}", file=sys.stderr)

@@ -9,7 +9,6 @@ the decision edges of the first 64 cycles."""
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from agreement import deck_text  # noqa: E402
+from agreement import deck_text, run_deck  # noqa: E402
 
 FINER = 4
 
@@ -31,14 +30,8 @@ def signoff_steps():
 
 
 def run(folder, steps, speed, dc_input):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "stepcheck.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              speed, dc_input, steps))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "stepcheck.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
-        raise measure.MeasureError(f"ngspice failed on {deck}")
+    run_deck(folder, "stepcheck", deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                            speed, dc_input, steps))
     time, (clock, bit) = measure.read_columns(folder / "modulator.txt", 2)
     density, _ = measure.ones_density(time, clock, bit, measure.environment_number("SIGNOFF_VDD_LOGIC"))
     decision_time, (phase, comparator_input) = measure.read_columns(folder / "decisions.txt", 2)
@@ -64,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.run_command(main))

@@ -91,19 +91,23 @@ beside the device. The main sizes are listed below.
    * - Block
      - Content
    * - inverter_amp
-     - 16 legs, each nfet_01v8_lvt 0.75/1 um and pfet_01v8_lvt 4.5/1 um with source
-       switches; leg 1 always on. L of 1 um from the gain at the top of the output range
-       at fast_hot (``doc/plots/gmid_tables.png``, made by ``benches/gmid/gmid_tables.py``).
+     - 16 legs, each nfet_01v8_lvt 0.9/0.8 um and pfet_01v8_lvt 5.4/0.8 um with source
+       switches; leg 1 always on. L of 0.8 um sets gm per unit of gate capacitance for
+       the slow_cold time constant, with the gain checked at fast_hot
+       (``doc/plots/gmid_tables.png``, made by ``benches/gmid/gmid_tables.py``).
    * - integrator
      - CS 100 fF, CF 400 fF, CH = CT = 400 fF, all cap_mim_m3_1 units of 100 fF. Input and
-       DAC switches are transmission gates of 20/0.15 um and 20/0.35 um; switches at Vinv
-       nodes pair a 10/1 um nfet with a 10/0.35 um pfet; the one switch on the amplifier
-       gate is 3 um with a half-size dummy.
+       DAC switches are transmission gates of 20/0.15 um and 28/0.5 um. The four switches
+       at Vinv nodes are minimum nfets driven by a boosted clock (1.39 V to 1.43 V) from a
+       50 fF pump on vdd. The switched-capacitor network is its own subcircuit beside the
+       amplifier.
    * - vinv_ref
-     - 16 replica legs switched like the amplifier's, and a 1 pF hold capacitor.
+     - 16 replica legs, the same devices as the amplifier's and switched like them, and a
+       1 pF hold capacitor.
    * - comparator
      - Auto-zeroed inverter preamplifier whose input capacitor pair samples VDD/2 from two
-       equal 10 fF MIM units, clocked copy stage, regenerative latch and NAND hold latch.
+       equal 10 fF MIM units, a clocked copy that drives a regenerative latch in p2, and a
+       20 fF hold node that takes the decision in p1 only and drives the bit.
    * - dac
      - Two inverters; the second drives the CS bottom plate.
    * - clock_gen

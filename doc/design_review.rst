@@ -4,8 +4,11 @@ fagusdelta design review of the plan
 
 The plan was checked before any transistor-level work by reading it against the
 specification and by hand calculation from the SKY130 model cards. One ideal first-order
-loop was simulated in Python to settle the SNDR figure. Seven faults were found, and the
-architecture carries each fix.
+loop was simulated in Python to settle the SNDR figure. Seven faults were found (R1 to
+R7), and the architecture carries each fix. A second reading of the plan found two more
+(R8, R9). The first transistor cut was then read cell by cell and simulated one corner at
+a time, which found six faults (F1 to F6), and a reading of their repairs found three
+more (R10 to R12).
 
 1 Findings
 ==========
@@ -44,7 +47,8 @@ below. A covering item marked *not built* does not exist yet and stands in
        minimum transmission gate near mid-supply leaves CS 5 to 30 mV short.
      - medium
      - Each switch sized for its node voltage and load at slow_cold; input switch W/L of
-       100 or more per half; switches at vinv nodes sized for 0.4 V; dummies.
+       100 or more per half; the switches at vinv nodes were later given a boosted
+       clock (F3).
      - ``integrator_step`` bench at 0.45 V and 0.50 V with the bottom plate coming from
        either rail, every corner (built); ``density_fast`` at every corner (built).
    * - R4
@@ -76,3 +80,86 @@ below. A covering item marked *not built* does not exist yet and stands in
      - Time the first whole-circuit runs, save only measured nodes, keep
        characterisation short.
      - CPU times recorded in ``doc/design_notes.rst`` and the wall time of ``.ci/run``.
+   * - R8
+     - sndr_slow and sndr_fast: the second harmonic of the test tone falls on the band
+       edge (bin 256 of 2^16), and a distortion sum that stops below it counts a
+       quarter of its power.
+     - high
+     - The distortion sum runs through the harmonic's whole main lobe, to bin 260.
+     - Known-answer test of the SNDR code with a second harmonic at the band edge
+       (model: *not built*).
+   * - R9
+     - The first word after rst_n is strobed valid with half its value, because the
+       sinc² filter has seen only half of its 255-bit response.
+     - high
+     - valid stays low after reset and after a change of speed until the filter holds a
+       full history.
+     - Decimator bench: the first strobed word for a constant input of ones is 16384
+       (decimator: *not built*).
+   * - F1
+     - function_typical: the comparator's decision raced its own delay lines, and a
+       55 mV overdrive was decided the wrong way at one time step and not at another.
+     - high
+     - A regenerative latch released on the fall of p2 after the auto-zeroed
+       preamplifier, and a hold that takes the result in p1 only; every timing margin at
+       least 19 times the edge-to-edge spread at slow_cold.
+     - Decision check in every whole-circuit run (R12, built); ``comparator`` bench at
+       every corner and crossing (built); function_typical (built).
+   * - F2
+     - settling_slow and settling_fast at slow_cold: one leg's gm gave a time constant
+       near 5 us against 25 us half periods.
+     - high
+     - Legs at L 0.8 um and 1.5 times the W/L (R10).
+     - ``integrator_step`` prints the p2 residual and the output's movement in p1 beside
+       the step error; ``loop`` prints the crossover (built).
+   * - F3
+     - settling_fast at slow_cold: the switches at Vinv nodes (near 0.4 V) were below
+       threshold, and the top plate ended p1 2.6 mV from vinv.
+     - high
+     - Minimum nfet switches driven by a boosted clock made from vdd inside the
+       integrator (R11).
+     - ``integrator_step`` prints the top-plate error at the end of p1 (built).
+   * - F4
+     - vinv_startup_fast at slow_cold: Vinv alternated by 1.4 mV with the bitstream.
+     - medium
+     - Replica legs follow the new amplifier legs; the 1 pF hold stays, from the
+       measured kick and recovery.
+     - ``vinv_startup`` at every corner in both modes (built).
+   * - F5
+     - loop_margin_slow and loop_margin_fast: the loop bench measured a copy of the
+       integrator network, not the cell.
+     - medium
+     - The network is its own subcircuit in the integrator's file, and the loop bench
+       cuts the loop between it and the amplifier.
+     - ``loop`` bench (built).
+   * - F6
+     - CI time: each 288-cycle run takes 5 to 16 minutes, and .ci/run took 39 to 79
+       minutes on two machines.
+     - high
+     - The largest step is chosen against a run four times finer by the density and by
+       the integrator output at the decision edges.
+     - ``make stepcheck`` (built, run outside CI) and the recorded wall time of
+       ``.ci/run``.
+   * - R10
+     - settling at slow_cold: widening the legs cannot reach the time constant, because
+       all sixteen gates load the input in both modes, and a larger CH makes it worse.
+     - high
+     - Shorter L for gm per unit of gate capacitance; CH = CT kept at 400 fF; gain
+       rechecked at fast_hot and at the fs crossing.
+     - ``integrator_step`` and ``loop`` at slow_cold; ``amp`` at fast_hot and at the
+       crossings (built).
+   * - R11
+     - density rows: a bootstrapped switch at the summing node takes its gate charge out
+       of CF every cycle, about 33 mV of input offset.
+     - high
+     - A boosted clock whose charge comes from vdd, not a bootstrapped switch.
+     - The integrator's input-referred offset printed by ``integrator_step``; the density
+       rows (built).
+   * - R12
+     - F1's check: identical bitstreams at two steps is no test of a comparator, since a
+       correct loop at mid-scale can slip one pair apart.
+     - medium
+     - Every whole-circuit run fails any bit against an overdrive above 5 mV, and any bit
+       that changes before the DAC has used it.
+     - ``modulator`` and ``agreement`` measures with known-answer tests, including a
+       planted wrong decision (built).

@@ -436,3 +436,24 @@ def test_loop_post_prints_the_lower_integrator_margin(tmp_path):
     p1, p2 = float(values["p1_phase_margin_deg"]), float(values["p2_phase_margin_deg"])
     assert p1 != p2
     assert float(values["phase_margin_deg"]) == pytest.approx(min(p1, p2))
+
+
+# ---- Command benches ---------------------------------------------------------------
+
+def test_agreement_deck_sets_the_mode_input_and_step():
+    import agreement
+    text = agreement.deck_text("/kit/header.spice", "/run/cells.spice", 0, -0.4, 800)
+    assert ".param speed=0 dc_input=-0.4" in text
+    assert ".param steps=800" in text
+    assert '.include "/kit/header.spice"' in text
+    assert ".include ../cells/modulator.spice" not in text
+
+
+def test_a_command_bench_without_its_settings_fails(tmp_path):
+    import os
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    for script in ("agreement.py", "stepcheck.py"):
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=env, cwd=tmp_path,
+                              capture_output=True, text=True)
+        assert done.returncode == 1
+        assert "error:" in done.stderr
