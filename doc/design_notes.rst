@@ -410,3 +410,17 @@ decisions back at slow_cold, so the buffer stays.
 
 The whole-circuit measure now also fails any bit that changes between its read at the
 falling clock edge and the end of the following p2, where the DAC has used it.
+
+7.12 The largest time step against a run four times finer
+---------------------------------------------------------
+
+``make stepcheck`` runs the whole modulator at typical, 320 kHz, mid-scale, at the
+sign-off step (a two-hundredth of the period, 291.8 time points a cycle) and at a step
+four times finer (867.3 points a cycle), on the repaired integrator and legs with the
+first form of the new comparator. The densities over the 256 counted cycles were 0.50781
+and 0.50391, one count apart (1/256). The integrator outputs at the first 63 decision
+edges agreed within 0.46 mV, growing by about 0.007 mV a cycle, and the two runs slipped
+one pair apart at the 64th edge, so the second measure (within 0.5 mV over 64 edges) is
+missed by one edge. A finer sign-off step was not taken, because the slip is the
+neutrally stable mid-scale pattern and the coarse run passed every decision check. The
+comparison has not been repeated with the final comparator.
