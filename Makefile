@@ -30,15 +30,15 @@ gmid:
 	$(PYTHON) benches/gmid/gmid_tables.py --run-dir build/gmid --plot doc/plots/gmid_tables.png
 
 # ---- Short benches at the crossings, outside the signoff corners -----------------------
-CROSSINGS := ss_hot ff_hot_low ff_cold_low sf_hot fs_hot tt_passives_slow tt_passives_fast
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,sf_hot,fs_hot,tt_passives_slow,tt_passives_fast
 SHORT     := amp loop comparator vinv_startup integrator_step
 
-crossings:
+crossings: deps
 	mkdir -p build/crossings
-	for bench in $(SHORT); do for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --at speed=0,1 \
-	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed to run"; \
-	done; done
+	for bench in $(SHORT); do \
+	    signoff sim benches/crossings/crossings.toml $$bench --corner $(CROSSINGS) --at speed=0,1 \
+	        --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || echo "$$bench: failed to run"; \
+	done
 	grep -h "^[a-z_]* [a-z_]* speed" build/crossings/*.log
 
 # ---- Whole circuit at the sign-off step and four times finer, outside CI ------------------

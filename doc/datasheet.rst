@@ -120,10 +120,10 @@ beside the device. The main sizes are listed below.
 5 Results
 =========
 
-The results below come from the sign-off run of these sources on 2026-12-21
-(``signoff run signoff/fagusdelta.toml``), on the schematic netlists with estimated wire
-loads. No layout is extracted yet. Each figure is the worst over the typical, slow_cold
-and fast_hot corners unless a corner is named.
+The results below come from the sign-off run of these sources on 2026-12-22 (``.ci/run``
+on a clean clone, ``signoff run signoff/fagusdelta.toml``), on the schematic netlists with
+estimated wire loads. No layout is extracted yet. Each figure is the worst over the
+typical, slow_cold and fast_hot corners unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -134,53 +134,88 @@ and fast_hot corners unless a corner is named.
      - Status
    * - Amplifier DC gain, one leg and sixteen legs
      - ≥ 26 dB
-     - 29.97 dB and 29.59 dB (fast_hot)
+     - 29.70 dB and 29.07 dB (fast_hot)
      - met
    * - Integrator loop phase margin, one leg and sixteen legs
      - ≥ 60°
-     - 95.8° and 72.2° (slow_cold)
+     - 97.2° (slow_cold) and 74.5° (fast_hot)
      - met
    * - Vinv loop phase margin
      - ≥ 60°
-     - 91.2° (slow_cold)
+     - 91.4° (slow_cold)
      - met
    * - Integrator step error, 20 kHz and 320 kHz
      - ≤ 1 %
-     - 12.9 % and 7.7 % (slow_cold); 0.42 % and 0.011 % at typical
-     - missed
+     - 0.51 % (fast_hot) and 0.36 % (slow_cold)
+     - met
    * - Vinv start-up, 20 kHz and 320 kHz
      - ≤ 20 cycles
-     - 1 cycle; more than 48 at slow_cold (2 at typical)
-     - met; missed
+     - 1 cycle and 2 cycles (every corner)
+     - met
    * - Ones-density error at 0.25 full scale, 20 kHz and 320 kHz
      - ≤ 0.02
-     - 0.035 (fast_hot) and 0.027 (typical)
-     - missed
+     - 0.0039 and 0.0039
+     - met
+   * - Ones-density error at 0.25 full scale, 20 kHz, eight mismatch samples
+     - ≤ 0.02
+     - 0.0039 (typical)
+     - met
    * - Ones-density error at five inputs, 320 kHz, typical
      - ≤ 0.02
-     - 0.002 to 0.043
-     - missed
+     - 0.0023 to 0.0055
+     - met
    * - Ones-density error at five inputs, 20 kHz, every corner
      - ≤ 0.02
-     - 0.001 to 0.043 (slow_cold, mid-scale)
-     - missed
+     - 0.0023 to 0.0094 (fast_hot, dc_input -0.8)
+     - met
    * - Power at typical, 20 kHz and 320 kHz
      - ≤ 2 µW, ≤ 20 µW
-     - 0.33 µW and 3.85 µW
+     - 0.45 µW and 5.29 µW
      - met
 
+The step bench prints, beside the step error, the figures below, which no row holds.
+They come from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - p2 residual
+     - Output movement in p1
+     - Input-referred offset
+     - Top plate against vinv at the end of p1
+   * - typical, 20 kHz / 320 kHz
+     - 0.39 % / 0.026 %
+     - 6.2 mV / 6.3 mV
+     - 9.4 mV / 7.1 mV
+     - 0.005 mV / 0.004 mV
+   * - slow_cold, 20 kHz / 320 kHz
+     - 0.34 % / 0.23 %
+     - 6.0 mV / 6.2 mV
+     - 2.5 mV / 1.0 mV
+     - 0.018 mV / 0.004 mV
+   * - fast_hot, 20 kHz / 320 kHz
+     - 0.55 % / 0.050 %
+     - 9.8 mV / 8.5 mV
+     - 10.0 mV / 6.3 mV
+     - 0.008 mV / 0.002 mV
+
 The amplifier's crowbar current, printed by the amp bench and held by no row, is
-0.14 µA (one leg) and 2.1 µA (sixteen legs) at typical, and 2.3 µA and 19.2 µA at
-fast_hot. Power at fast_hot in fast mode is 36.8 µW.
+0.19 µA (one leg) and 2.9 µA (sixteen legs) at typical, and 2.9 µA and 27.4 µA at
+fast_hot. Power at fast_hot is 6.9 µW at 20 kHz and 51.3 µW at 320 kHz.
 
 6 Verification status
 =====================
 
 The benches run at every sign-off corner in both modes: ``amp`` (DC gain at the trip
-point and at VDD/2 ± 0.2 V), ``loop`` (Middlebrook loop gain of both integrator phases
-and of the Vinv replica), ``integrator_step``, ``vinv_startup``, ``modulator`` (288
-cycles, 256 counted at the 1.8 V output) and ``agreement`` (five inputs in slow mode).
-``make crossings`` runs the short benches at the skewed and mixed corners; amp and loop
-have been run there, vinv_startup and integrator_step have not. The behavioural model,
-the decimator and the drawn integrator core are not built. What is open is listed in
-``signoff/pending``, and each design failure met so far is in ``doc/design_notes.rst``.
+point and at VDD/2 ± 0.2 V), ``loop`` (Middlebrook loop gain of both integrator phases,
+cut between the integrator's network and its amplifier, and of the Vinv replica),
+``integrator_step``, ``vinv_startup``, ``modulator`` (288 cycles, 256 counted at the
+1.8 V output) and ``agreement`` (five inputs in slow mode). Every whole-circuit run fails
+any bit that disagrees with the integrator output by more than 5 mV at the end of p2, or
+that changes before the DAC has used it. The ``comparator`` bench (offset, hysteresis,
+decision delay and timing margins) runs outside the sign-off rows. ``make crossings`` runs
+the short benches at the skewed and mixed corners; it has not been run on the repaired
+cells. The behavioural model, the decimator and the drawn integrator core are not built.
+What is open is listed in ``signoff/pending``, and each design failure met so far is in
+``doc/design_notes.rst``.

@@ -185,17 +185,40 @@ density of 0.5025 by charge balance.
 A whole-circuit run of 288 cycles at a thousandth of the period took over 16 CPU minutes
 in either mode with eight runs sharing the machine, which puts the 34 whole-circuit runs
 of sign-off well past the CI time. The density decks therefore step at most a two-hundredth
-of the period, and the hold-latch flips stay in their figures. This is open: the hold latch
-must be made to hold at coarse steps, or its flips shown to be real and the latch mended.
+of the period. The comparator was rebuilt (7.1), and its new hold keeps the decision as
+charge rather than in a bistable (7.11).
 The integrator step bench steps at a five-hundredth and the Vinv start-up bench at a
 thousandth of the period, since they are short.
 
 5.3 CPU time of the whole-circuit runs
 --------------------------------------
 
-The times below are wall times of single-thread ngspice runs, eight at once on an 8-core
-machine, in the sign-off run of these sources (schematic netlists), with the largest step
-a two-hundredth of the period. Each is one 288-cycle whole-circuit run.
+The first cut's sign-off run (38 minutes 41 seconds of wall time, 275 CPU minutes on 8
+cores) took 293 s to 365 s for each 288-cycle whole-circuit run. The figures of the
+repaired circuit are below. They come from two runs of ``.ci/run`` on clean clones with
+an empty HOME on 2026-12-22, on one 8-core machine, with the largest step a
+two-hundredth of the period; both gave the same specification table. The run times are
+read from each run folder's first and last file in the first of them, eight runs sharing
+the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+   * - Wall time of ``.ci/run``
+     - 34 minutes 37 seconds and 34 minutes 43 seconds
+   * - CPU time
+     - 249 and 233 minutes (user), 58 simulation runs
+   * - Whole-circuit runs (modulator and agreement benches, 34 runs)
+     - 201 CPU minutes, 330 s to 402 s each
+   * - Step bench (six runs) and Vinv start-up (six runs)
+     - 32 and 15 CPU minutes
+   * - Time points a clock cycle
+     - 275 (slow_cold, 320 kHz) to 309 (typical, 20 kHz)
+
+One 288-cycle run of the density row (a quarter of full scale) took the times below in
+that sign-off run, with the time points ngspice reported for it.
 
 .. list-table::
    :header-rows: 1
@@ -204,26 +227,30 @@ a two-hundredth of the period. Each is one 288-cycle whole-circuit run.
      - Slow mode (20 kHz)
      - Fast mode (320 kHz)
    * - typical
-     - 348 s
-     - 293 s
+     - 362 s, 309 points a cycle
+     - 305 s, 292 points a cycle
    * - slow_cold
-     - 365 s
-     - 305 s
+     - 374 s, 300 points a cycle
+     - 307 s, 275 points a cycle
+   * - fast_hot
+     - 345 s, 310 points a cycle
+     - 294 s, 295 points a cycle
 
-Every whole-circuit run is near the 5-minute budget. At a thousandth of the period the
-same runs went past 16 minutes. The 34 whole-circuit runs of sign-off dominate the CI
-time; the integrator step bench (six transients of 33 to 36 cycles) takes about 6 minutes
-a corner and mode, and Vinv start-up about 3.
+The five longest runs were the agreement run at typical, mid-scale (402 s), two
+mismatch samples of the slow-mode density row (397 s and 387 s), the agreement run at
+slow_cold, mid-scale (387 s) and the slow-mode step bench at slow_cold (385 s). The
+whole-circuit runs are near the 5-minute budget and set the CI time. On another 8-core
+machine of the same kind the first cut's CI ran twice as long, which would put this
+run near 70 minutes, over the 40 minutes that the CI time is held to where it is
+measured. The 233 to 249 CPU minutes are also over the 200 that a machine with fewer cores
+needs. Halving the points a cycle is the next lever, and it must first pass the step
+check of 7.12 at the coarser step.
 
-The whole ``.ci/run`` from a clean clone with an empty HOME took 38 minutes 41 seconds of
-wall time and 275 CPU minutes on 8 cores, over the 30-minute aim and within the 120-minute
-limit. The 15 agreement runs and the 19 modulator runs take about three quarters of it.
-
-6 Open failures of this cut
+6 Failures of the first cut
 ===========================
 
-These were seen in the sign-off run of these sources and are listed in
-``signoff/pending`` with their best figures.
+These were seen in the first cut's sign-off run. Section 7 holds their repairs, and the
+sign-off run of the repaired circuit meets every row they touched.
 
 6.1 Vinv ripples with the bitstream at slow_cold in fast mode
 -------------------------------------------------------------
@@ -233,7 +260,7 @@ At slow_cold in fast mode, Vinv at the end of p1 alternates between 0.4049 V and
 1 mV. The sixteen replica legs carry about 8 nA each there, too little to recover from
 the 50 fC kick of CS and CH within one phase, once the legs were narrowed (1.3). Planned
 fix: wider replica legs at the same width ratio, or more of them in fast mode, with the
-trip point checked against the amplifier's.
+trip point checked against the amplifier's. Repaired by the new legs (7.6).
 
 6.2 Integrator step error at slow_cold
 --------------------------------------
@@ -242,8 +269,9 @@ The step error reached 12.9 % in slow mode and 7.7 % in fast mode at slow_cold, 
 4.8 % in slow mode at fast_hot, against 0.4 % and 0.01 % at typical. The single-pole
 settling of the p2 loop predicts well under 1 % at slow_cold, so the error is more likely
 the p1 hold loop or the top-plate switches (about 1.8 MOhm at 0.4 V at slow_cold) not
-reaching their final state, or leakage over the stretched reference phases. Not yet
-resolved.
+reaching their final state, or leakage over the stretched reference phases. The slow
+legs (7.2), the switches at the vinv nodes (7.3) and the hold latch's flips (7.11) were
+found behind it, and a read that fell inside a clock edge (7.10).
 
 6.3 Density error and its spread
 --------------------------------
@@ -251,7 +279,9 @@ resolved.
 The ones-density error at a quarter of full scale ranged from 0.000 to 0.035 over the
 corners and from 0.004 to 0.059 over eight mismatch samples at typical in slow mode. The
 hold-latch flips of 5.2 contribute; the rest is the integrator's offset (about +2.5 mV
-input-referred at typical from the CDS residual) and the comparator's.
+input-referred at typical from the CDS residual) and the comparator's. With the repairs
+of section 7 the error is 0.0039 or less at the three corners and over the mismatch
+samples.
 
 6.4 Amplifier gain at the fs, 0.8 V, 70 C crossing
 --------------------------------------------------
@@ -259,6 +289,7 @@ input-referred at typical from the CDS residual) and the comparator's.
 At fs, 0.8 V, 70 C in slow mode the amplifier's gain at its own trip point is 25.9 dB;
 the trip point sits at 0.633 V, above the output range, where the gain at the range
 edges is 28.6 dB (top) and 27.5 dB (bottom). The amp bench prints the lowest of the three.
+With the L 0.8 um legs the figure at the trip point is 24.97 dB (7.7).
 
 7 Repairs of the first cut
 ==========================
@@ -415,12 +446,13 @@ falling clock edge and the end of the following p2, where the DAC has used it.
 ---------------------------------------------------------
 
 ``make stepcheck`` runs the whole modulator at typical, 320 kHz, mid-scale, at the
-sign-off step (a two-hundredth of the period, 291.8 time points a cycle) and at a step
-four times finer (867.3 points a cycle), on the repaired integrator and legs with the
-first form of the new comparator. The densities over the 256 counted cycles were 0.50781
-and 0.50391, one count apart (1/256). The integrator outputs at the first 63 decision
-edges agreed within 0.46 mV, growing by about 0.007 mV a cycle, and the two runs slipped
-one pair apart at the 64th edge, so the second measure (within 0.5 mV over 64 edges) is
-missed by one edge. A finer sign-off step was not taken, because the slip is the
-neutrally stable mid-scale pattern and the coarse run passed every decision check. The
-comparison has not been repeated with the final comparator.
+sign-off step (a two-hundredth of the period, 293 time points a cycle) and at a step four
+times finer (868 points a cycle). With the final comparator both runs counted the same
+ones over the 256 counted cycles, and the integrator outputs at the first 63 decision
+edges agreed within 0.14 mV. At the 64th edge the two runs slipped one pair apart, the
+neutrally stable mid-scale pattern, and came back together within 0.32 mV by the 77th.
+The second measure (within 0.5 mV over 64 edges) is therefore missed by one edge and is
+listed in ``signoff/pending``. With the first form of the new comparator the same
+comparison gave 0.46 mV over 63 edges and the slip at the same edge. The sign-off step
+was kept, because every decision check passes at it and the slip is not a wrong
+decision.

@@ -104,34 +104,37 @@ below. A covering item marked *not built* does not exist yet and stands in
        preamplifier, and a hold that takes the result in p1 only; every timing margin at
        least 19 times the edge-to-edge spread at slow_cold.
      - Decision check in every whole-circuit run (R12, built); ``comparator`` bench at
-       every corner and crossing (built); function_typical (built).
+       every corner (built; the crossings not yet rerun). Met: function_typical
+       0.0055, and no wrong or unheld bit in any sign-off run.
    * - F2
      - settling_slow and settling_fast at slow_cold: one leg's gm gave a time constant
        near 5 us against 25 us half periods.
      - high
      - Legs at L 0.8 um and 1.5 times the W/L (R10).
      - ``integrator_step`` prints the p2 residual and the output's movement in p1 beside
-       the step error; ``loop`` prints the crossover (built).
+       the step error; ``loop`` prints the crossover (built). Met: 0.51 % and 0.36 %
+       worst.
    * - F3
      - settling_fast at slow_cold: the switches at Vinv nodes (near 0.4 V) were below
        threshold, and the top plate ended p1 2.6 mV from vinv.
      - high
      - Minimum nfet switches driven by a boosted clock made from vdd inside the
        integrator (R11).
-     - ``integrator_step`` prints the top-plate error at the end of p1 (built).
+     - ``integrator_step`` prints the top-plate error at the end of p1 (built). Met:
+       0.004 mV at slow_cold in fast mode.
    * - F4
      - vinv_startup_fast at slow_cold: Vinv alternated by 1.4 mV with the bitstream.
      - medium
      - Replica legs follow the new amplifier legs; the 1 pF hold stays, from the
        measured kick and recovery.
-     - ``vinv_startup`` at every corner in both modes (built).
+     - ``vinv_startup`` at every corner in both modes (built). Met: 2 cycles.
    * - F5
      - loop_margin_slow and loop_margin_fast: the loop bench measured a copy of the
        integrator network, not the cell.
      - medium
      - The network is its own subcircuit in the integrator's file, and the loop bench
        cuts the loop between it and the amplifier.
-     - ``loop`` bench (built).
+     - ``loop`` bench (built). Met: 74.5 degrees worst.
    * - F6
      - CI time: each 288-cycle run takes 5 to 16 minutes, and .ci/run took 39 to 79
        minutes on two machines.
@@ -139,7 +142,8 @@ below. A covering item marked *not built* does not exist yet and stands in
      - The largest step is chosen against a run four times finer by the density and by
        the integrator output at the decision edges.
      - ``make stepcheck`` (built, run outside CI) and the recorded wall time of
-       ``.ci/run``.
+       ``.ci/run``. Open (listed): the step check missed its edge measure by one
+       edge (a mid-scale slip); .ci/run took 35 minutes and 233 to 249 CPU minutes here.
    * - R10
      - settling at slow_cold: widening the legs cannot reach the time constant, because
        all sixteen gates load the input in both modes, and a larger CH makes it worse.
@@ -147,14 +151,15 @@ below. A covering item marked *not built* does not exist yet and stands in
      - Shorter L for gm per unit of gate capacitance; CH = CT kept at 400 fF; gain
        rechecked at fast_hot and at the fs crossing.
      - ``integrator_step`` and ``loop`` at slow_cold; ``amp`` at fast_hot and at the
-       crossings (built).
+       crossings (built). Met at the three corners; the fs crossing is open
+       (listed).
    * - R11
      - density rows: a bootstrapped switch at the summing node takes its gate charge out
        of CF every cycle, about 33 mV of input offset.
      - high
      - A boosted clock whose charge comes from vdd, not a bootstrapped switch.
      - The integrator's input-referred offset printed by ``integrator_step``; the density
-       rows (built).
+       rows (built). Met: offset 10.0 mV or less, density 0.0039 or less.
    * - R12
      - F1's check: identical bitstreams at two steps is no test of a comparator, since a
        correct loop at mid-scale can slip one pair apart.
@@ -162,4 +167,4 @@ below. A covering item marked *not built* does not exist yet and stands in
      - Every whole-circuit run fails any bit against an overdrive above 5 mV, and any bit
        that changes before the DAC has used it.
      - ``modulator`` and ``agreement`` measures with known-answer tests, including a
-       planted wrong decision (built).
+       planted wrong decision (built). Met.

@@ -11,8 +11,11 @@ The integrator is a correlated-double-sampling (CDS) integrator around an invert
 amplifier in weak inversion. The amplifier has no tail current, so its gain follows
 supply, corner and temperature. CH stores the amplifier's own input error in p1 and sits
 in series with its input in p2, so the error cancels and the integrator leaks as 1/A²
-rather than 1/A. The blocks in the vdd domain are built at transistor level; the
-decimator and the drawn integrator core are not built yet.
+rather than 1/A. The switches at the Vinv nodes are driven by a boosted clock made from
+vdd inside the integrator, and the comparator decides on the fall of p2 and holds the
+bit as charge until the DAC has used it. The blocks in the vdd domain are built at
+transistor level; the behavioural model, the decimator and the drawn integrator core are
+not built yet.
 
 ```
            vdd domain (0.8 V to 0.9 V)                                  vdd_logic domain (1.8 V)
@@ -28,34 +31,38 @@ decimator and the drawn integrator core are not built yet.
 ## Results
 
 The table below is the specification table of the sign-off run of these sources
-(`signoff run signoff/fagusdelta.toml`, 2026-12-21). Every figure comes from the
-schematic netlists with estimated wire loads; nothing is extracted yet. The worst value over the corners
-(typical, slow_cold, fast_hot) is given with where it occurred. Rows marked *missed* or
-*not built* stand in `signoff/pending` with their reasons.
+(`.ci/run` on a clean clone, `signoff run signoff/fagusdelta.toml`, 2026-12-22). Every
+figure comes from the schematic netlists with estimated wire loads; nothing is extracted
+yet. The worst value over the corners (typical, slow_cold, fast_hot) is given with where
+it occurred. Rows marked *not built* stand in `signoff/pending` with the parts they wait
+for.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Amplifier DC gain, one leg | ≥ 26 dB | 29.97 dB | fast_hot | met |
-| Amplifier DC gain, sixteen legs | ≥ 26 dB | 29.59 dB | fast_hot | met |
-| Integrator loop phase margin, one leg | ≥ 60° | 95.8° | slow_cold | met |
-| Integrator loop phase margin, sixteen legs | ≥ 60° | 72.2° | slow_cold | met |
-| Vinv loop phase margin | ≥ 60° | 91.2° | slow_cold | met |
-| Integrator step error, 20 kHz | ≤ 1 % | 12.9 % | slow_cold | missed (0.42 % at typical) |
-| Integrator step error, 320 kHz | ≤ 1 % | 7.7 % | slow_cold | missed (0.011 % at typical) |
+| Amplifier DC gain, one leg | ≥ 26 dB | 29.70 dB | fast_hot | met |
+| Amplifier DC gain, sixteen legs | ≥ 26 dB | 29.07 dB | fast_hot | met |
+| Integrator loop phase margin, one leg | ≥ 60° | 97.2° | slow_cold | met |
+| Integrator loop phase margin, sixteen legs | ≥ 60° | 74.5° | fast_hot | met |
+| Vinv loop phase margin | ≥ 60° | 91.4° | slow_cold | met |
+| Integrator step error, 20 kHz | ≤ 1 % | 0.51 % | fast_hot | met |
+| Integrator step error, 320 kHz | ≤ 1 % | 0.36 % | slow_cold | met |
 | Vinv start-up, 20 kHz | ≤ 20 cycles | 1 cycle | every corner | met |
-| Vinv start-up, 320 kHz | ≤ 20 cycles | more than 48 | slow_cold | missed (2 at typical and fast_hot) |
-| Ones-density error at 0.25 FS, 20 kHz | ≤ 0.02 | 0.035 | fast_hot | missed (0.000 at typical) |
-| Ones-density error at 0.25 FS, 320 kHz | ≤ 0.02 | 0.027 | typical | missed |
-| Ones-density error at 0.25 FS, 20 kHz, 8 mismatch samples | ≤ 0.02 | 0.059 | typical | missed |
-| Ones-density error at five inputs, 320 kHz (typical) | ≤ 0.02 | 0.043 | mid-scale | missed |
-| Ones-density error at five inputs, 20 kHz (agreement bench) | ≤ 0.02 | 0.043 | slow_cold, mid-scale | missed |
-| Power, 20 kHz | ≤ 2 µW | 0.33 µW | typical | met |
-| Power, 320 kHz | ≤ 20 µW | 3.85 µW | typical | met |
+| Vinv start-up, 320 kHz | ≤ 20 cycles | 2 cycles | every corner | met |
+| Ones-density error at 0.25 FS, 20 kHz | ≤ 0.02 | 0.0039 | typical | met |
+| Ones-density error at 0.25 FS, 320 kHz | ≤ 0.02 | 0.0039 | fast_hot | met |
+| Ones-density error at 0.25 FS, 20 kHz, 8 mismatch samples | ≤ 0.02 | 0.0039 | typical | met |
+| Ones-density error at five inputs, 320 kHz (typical) | ≤ 0.02 | 0.0055 | dc_input -0.8 | met |
+| Ones-density error at five inputs, 20 kHz (agreement bench) | ≤ 0.02 | 0.0094 | fast_hot, dc_input -0.8 | met |
+| Power, 20 kHz | ≤ 2 µW | 0.45 µW | typical | met |
+| Power, 320 kHz | ≤ 20 µW | 5.29 µW | typical | met |
 | Model against transistors, SNDR rows (model) | | — | — | not built |
 | Decimator bench, reset test and flow rows | | — | — | not built |
 
-The planted fault (leg 1 of the amplifier without its pull-up) was caught by the
-amplifier gain row.
+Every whole-circuit run also passed its decision check: no bit disagreed with the
+integrator output by more than 5 mV, and none changed before the DAC had used it. The
+planted fault (leg 1 of the amplifier without its pull-up) was caught by the amplifier
+gain row. The crossings have not been run on the repaired cells; `signoff/pending` says
+what was run outside CI.
 
 ## Use
 
@@ -67,9 +74,11 @@ the sky130A kit under `$PDK_ROOT`, and `signoff`):
 | `make signoff` | The main job: every bench at every corner, mismatch samples and planted faults, judged by `signoff run signoff/fagusdelta.toml`. |
 | `make test` | The project's own tests (pytest): the bench measurements against signals with known answers. `.ci/run` calls it. |
 
-`make sim BENCH=amp CORNER=slow_cold` runs one bench at one corner while designing, and
-`make crossings` runs the short benches at the skewed and mixed corners outside CI.
-`pip install -r requirements.txt` brings the pinned Python packages.
+Both install the pinned Python packages of `requirements.txt` first (`make deps`).
+`make sim BENCH=amp CORNER=slow_cold` runs one bench at one corner while designing.
+Outside CI, `make crossings` runs the short benches at the skewed and mixed corners, and
+`make stepcheck` compares a whole-circuit run at the sign-off time step with one four
+times finer.
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the
 benches at the typical, slow_cold and fast_hot corners, holds every figure to the
