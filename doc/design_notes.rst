@@ -456,3 +456,35 @@ listed in ``signoff/pending``. With the first form of the new comparator the sam
 comparison gave 0.46 mV over 63 edges and the slip at the same edge. The sign-off step
 was kept, because every decision check passes at it and the slip is not a wrong
 decision.
+
+8 Crossings
+===========
+
+``make crossings`` ran the short benches of the repaired cells once at the crossings
+(ss 70 C; ff 0.8 V at 70 C and 0 C; sf and fs 0.8 V 70 C; tt devices with high passives
+at 0.8 V, 0 C and with low passives at 0.9 V, 70 C), in both modes, on 2026-12-22. Every
+figure is from the schematic. The results are below; the misses stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result at the crossings
+   * - amp
+     - 27.5 dB or more in every case but fs 70 C in slow mode: 24.97 dB at the trip point
+       (0.635 V, above the output range), 27.66 dB and 26.64 dB at the range edges
+   * - loop
+     - 72.2 degrees or more (fs 70 C, fast mode, p1); Vinv loop 88.9 degrees or more
+   * - comparator
+     - no wrong decision at 2 mV or more, except 4 at -3 mV and -2 mV at fs 70 C in fast
+       mode; smallest margin 6.9 times the edge spread (fs 70 C)
+   * - vinv_startup
+     - 1 cycle in slow mode and 2 in fast mode everywhere
+   * - integrator_step
+     - 0.90 % worst (fs 70 C, slow mode); input-referred offset up to 27.0 mV at fs 70 C
+       in slow mode and 16.0 mV with low passives at 70 C in fast mode, against 10 mV or
+       less at the sign-off corners
+
+The offset at fs 70 C is the largest open item that these runs found. The whole
+modulator was not run at the crossings.
