@@ -215,7 +215,8 @@ cut between the integrator's network and its amplifier, and of the Vinv replica)
 any bit that disagrees with the integrator output by more than 5 mV at the end of p2, or
 that changes before the DAC has used it. The ``comparator`` bench (offset, hysteresis,
 decision delay and timing margins) runs outside the sign-off rows. ``make crossings`` runs
-the short benches at the skewed and mixed corners; it has not been run on the repaired
-cells. The behavioural model, the decimator and the drawn integrator core are not built.
+the short benches at the skewed and mixed corners; its results are in
+``doc/design_notes.rst`` section 8. The behavioural model, the decimator and the drawn
+integrator core are not built.
 What is open is listed in ``signoff/pending``, and each design failure met so far is in
 ``doc/design_notes.rst``.

@@ -104,7 +104,7 @@ below. A covering item marked *not built* does not exist yet and stands in
        preamplifier, and a hold that takes the result in p1 only; every timing margin at
        least 19 times the edge-to-edge spread at slow_cold.
      - Decision check in every whole-circuit run (R12, built); ``comparator`` bench at
-       every corner (built; the crossings not yet rerun). Met: function_typical
+       every corner and crossing (built). Met: function_typical
        0.0055, and no wrong or unheld bit in any sign-off run.
    * - F2
      - settling_slow and settling_fast at slow_cold: one leg's gm gave a time constant

@@ -61,8 +61,9 @@ for.
 Every whole-circuit run also passed its decision check: no bit disagreed with the
 integrator output by more than 5 mV, and none changed before the DAC had used it. The
 planted fault (leg 1 of the amplifier without its pull-up) was caught by the amplifier
-gain row. The crossings have not been run on the repaired cells; `signoff/pending` says
-what was run outside CI.
+gain row. The short benches were also run once at the crossings outside CI
+(`make crossings`); what they missed, chiefly an integrator offset of 27 mV at fs, 0.8 V,
+70 °C in slow mode, stands in `signoff/pending`.
 
 ## Use
 
