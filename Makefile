@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fagusdelta.toml
 CORNER  ?= typical
 
-.PHONY: all deps test signoff sim gmid crossings stepcheck clean
+.PHONY: all deps test layout signoff sim gmid crossings stepcheck clean
 
 all: test
 
@@ -17,12 +17,23 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# ---- The drawn integrator core ----------------------------------------------------------
+layout: build/gds/integrator.gds
+
+build/gds/integrator.gds: layout/integrator.py deps
+	mkdir -p build/gds
+	$(PYTHON) layout/integrator.py $@
+
+doc/plots/integrator_layout.png: build/gds/integrator.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
+
 # ---- Sign-off over every corner -----------------------------------------------------
-signoff: deps
+signoff: deps layout
+	signoff run signoff/integrator.toml
 	signoff run $(CONFIG)
 
 # ---- One bench at one corner while designing: make sim BENCH=amp CORNER=slow_cold ----
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- Device tables behind the amplifier sizes -----------------------------------------
@@ -33,7 +44,7 @@ gmid:
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,sf_hot,fs_hot,tt_passives_slow,tt_passives_fast
 SHORT     := amp loop comparator vinv_startup integrator_step
 
-crossings: deps
+crossings: deps layout
 	mkdir -p build/crossings
 	for bench in $(SHORT); do \
 	    signoff sim benches/crossings/crossings.toml $$bench --corner $(CROSSINGS) --at speed=0,1 \
@@ -42,7 +53,7 @@ crossings: deps
 	grep -h "^[a-z_]* [a-z_]* speed" build/crossings/*.log
 
 # ---- Whole circuit at the sign-off step and four times finer, outside CI ------------------
-stepcheck:
+stepcheck: layout
 	signoff sim benches/stepcheck/stepcheck.toml stepcheck --corner typical --at speed=1 --at dc_input=0
 
 clean:

@@ -12,6 +12,14 @@ fagusdelta integrator_step bench
 * one normal p2 window after its p2 began, against its settled value, so it
 * leaves out what an unsettled p1 adds to the step error.
 .include ../cells/modulator.spice
+* the blocks around the integrator, for the configuration that holds the
+* drawn integrator alone; where a configuration lists a block, its own copy
+* is used instead
+.include ../cells/clock_gen.spice
+.include ../cells/vinv_ref.spice
+.include ../cells/comparator.spice
+.include ../cells/dac.spice
+.include ../cells/level_shifter.spice
 .param speed=1
 .param per={speed > 0.5 ? 3.125u : 50u}
 .param level=0.45 stretched=0 first=30 stretch=3
@@ -35,8 +43,13 @@ xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
 .save v(xdut.out) v(xdut.p1e) v(xdut.p2e) v(xdut.p1eb) v(xdut.p2eb) v(xdut.p2) v(xdut.dac) v(xdut.vinv)
-.save v(xdut.xint.xnet.top) v(period) v(vdd)
+.save v(xdut.xint.xnet_top) v(period) v(vdd)
 
+* KLU solver: on the extracted core it gave the same ones counts as the
+* default sparse solver (slow_cold, a quarter of full scale, both modes) in
+* about two thirds of the CPU time. No noise analysis runs here (KLU breaks
+* .noise).
+.option klu
 .control
 set num_threads=1
 op
@@ -109,7 +122,7 @@ foreach level 0.45 0.50
     end
     let value = edge - 20n
     meas tran hold_end find v(xdut.out) at=$&value
-    meas tran top find v(xdut.xint.xnet.top) at=$&value
+    meas tran top find v(xdut.xint.xnet_top) at=$&value
     meas tran vinv find v(xdut.vinv) at=$&value
     if abs(held) gt 10 or abs(hold_end) gt 10 or abs(top - vinv) gt 10
       set failed = 1

@@ -30,6 +30,11 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 .save v(bit_logic) v(clk_logic) i(vdd) v(vdd) v(period) v(xdut.p2eb) v(xdut.out)
 .tran {per/steps} {288*per} 0 {per/steps}
 
+* KLU solver: on the extracted core it gave the same ones counts as the
+* default sparse solver (slow_cold, a quarter of full scale, both modes) in
+* about two thirds of the CPU time. No noise analysis runs here (KLU breaks
+* .noise).
+.option klu
 .control
 set num_threads=1
 run

@@ -50,10 +50,6 @@ xchg   pump   boost  vdd   pump  sky130_fd_pr__pfet_01v8     w=1.5  l=0.35 ad=0.
 xoutp  boost  phaseb pump  pump  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
 xoutn  boost  phaseb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* estimated bottom-plate and wire loads
-cwire_lift  lift  vss 4f
-cwire_pump  pump  vss 2f
-cwire_boost boost vss 3f
 .ends integrator_booster
 
 * ---- Switched-capacitor network ----------------------------------------------------
@@ -88,13 +84,6 @@ xct2    track  out    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xct3    track  out    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xct4    track  out    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
-* estimated wire loads, including the MIM bottom plates on metal 3
-cwire_bottom bottom vss 12f
-cwire_top    top    vss 12f
-cwire_sum    sum    vss 6f
-cwire_track  track  vss 10f
-cwire_gate   gate   vss 4f
-cwire_out    out    vss 15f
 .ends integrator_network
 
 * ---- Integrator ------------------------------------------------------------------

@@ -42,7 +42,4 @@ xleg14 in out speed speedb vdd vss inverter_leg
 xleg15 in out speed speedb vdd vss inverter_leg
 xleg16 in out speed speedb vdd vss inverter_leg
 
-* estimated wire loads of the shared gate and drain rails
-cwire_in  in  vss 8f
-cwire_out out vss 8f
 .ends inverter_amp

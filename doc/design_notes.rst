@@ -488,3 +488,113 @@ figure is from the schematic. The results are below; the misses stand in
 
 The offset at fs 70 C is the largest open item that these runs found. The whole
 modulator was not run at the crossings.
+
+9 The drawn integrator core
+===========================
+
+``layout/integrator.py`` draws the whole integrator (``cells/integrator.spice`` with the
+amplifier of ``cells/inverter_amp.spice``) as one flat cell in gdstk; ``make layout``
+writes ``build/gds/integrator.gds``. Every device is a row of fingers: vertical gates
+over one diffusion, a local-interconnect and metal-1 strip on each source and drain, and
+one contacted poly bar on one side. Strips run straight to horizontal metal-2 tracks, one
+per net in each band beside a device row, and a net's tracks meet on one vertical metal-3
+riser. The 13 MIM units sit in a 5 by 3 block inside a ring of 20 dummies: CS at the
+centre of the middle row with two CF units on each side, the CH row above and the CT row
+below, each with a dummy at its centre. Dummies are joined on metal 3 and each is shorted
+top to bottom by a via3, on vss. ``signoff run signoff/integrator.toml`` finds no DRC error
+(KLayout and Magic) and the layout matches the schematic; the planted fault
+``tests/faults/cf_unit_as_cs.patch`` (a CF unit wired as CS) fails LVS.
+
+9.1 The first floorplan starved the boosters
+--------------------------------------------
+
+The first floorplan put every riser at the right of the core, so the tracks of the boosted
+clocks ran 50 to 70 um from their devices. Extraction gave 52 fF on a boosted node and
+37 fF on its pump node, against 3 fF and 2 fF estimated in the schematic. At slow_cold the
+pump node then rose only to 0.825 V (a scratch run of the whole modulator on the extracted
+core): as the plate lifted, the 50 fF pump spent its charge on bringing the boosted node up
+from 0 V, and the Vinv-node switches no longer conducted (the step bench's first run read
+the top plate 0.10 V from Vinv at the end of p1, with the output at the rail).
+
+Fix: each booster is a cluster, its nfets below its supply-well pfets and its pump well,
+with its pump capacitor just above and the risers of its own nets in a corridor beside
+it; only the nets shared with the amplifier and the array keep risers at the right. The
+boosted nodes came down to 7 to 9 fF and the pump nodes to 11 to 14 fF, and the pump node
+reached 1.31 V at slow_cold (1.39 V to 1.43 V in the schematic).
+
+9.2 Clock wires beside top and sum gave a 13 mV offset
+------------------------------------------------------
+
+With the clusters, the switches at the Vinv-side nodes still stood in the clusters, with
+their boosted gates and their top, sum, gate and track strips in one band, and the tracks
+of those nets passed over the second cluster. Extraction gave 0.6 to 1.1 fF from the
+boosted clocks and the plate drivers onto each of top, sum, gate and track. CS is 100 fF,
+so a quarter of a femtofarad from a 1.3 V clock is 3 mV at the input. The step bench on
+the extracted core read an input-referred offset of 13.0 mV at slow_cold in fast mode,
+and the modulator's density error at a quarter of full scale was 0.0234 in both modes
+there, over the 0.02 limit. Scratch runs of the same step bench with the extracted
+couplings moved to ground gave 4.4 mV with all of them moved and 4.2 mV with only those
+to clock nets moved, so the clock couplings made the difference.
+
+Fix: the four switches moved to the right end of the nfet row, beside the risers of top,
+sum, gate, track and vinv, with their gate bars below, so their boosted gates are wired in
+the band below the row and their Vinv-side nets in the band above, where no clock wire
+runs. The clock couplings onto those nodes fell to 0.02 to 0.07 fF each; the step bench
+read 4.9 mV (slow mode) and 2.8 mV (fast mode) at slow_cold, and the density error became
+0.0117 and 0.0078 there (``signoff sim signoff/fagusdelta.toml modulator --corner
+slow_cold``, 2026-12-22). The boosted nodes went up to 12 and 13 fF with the longer run
+to the switches, and the boosted level at slow_cold fell to 1.23 V (scratch run); the top
+plate still came within 0.02 mV of Vinv at the end of p1 in the step bench.
+
+9.3 What the drawn core adds
+----------------------------
+
+Magic's extraction (capacitance only) of the final layout, per net, all couplings summed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring
+     - Largest parts
+     - Schematic estimate before
+   * - gate (amplifier input)
+     - 88 fF
+     - 25 fF to vss, 22 fF to top (beside CH), 20 fF to out
+     - 12 fF
+   * - out
+     - 110 fF
+     - 34 fF to vss, 20 fF each to gate, track (beside CT) and sum (beside CF)
+     - 15 fF
+   * - top
+     - 54 fF
+     - 22 fF to gate, 19 fF to vss
+     - 12 fF
+   * - sum
+     - 36 fF
+     - 19 fF to out (beside CF)
+     - 6 fF
+   * - boosted clocks
+     - 12 and 13 fF
+     -
+     - 3 fF
+   * - pump nodes
+     - 11 and 12 fF
+     - 4 fF to the lift plate (beside the pump capacitor)
+     - 2 fF
+
+Much of it is the MIM units' own fringe beside CH, CF and CT, and the amplifier legs'
+contact strips beside their gates. The amplifier and loop benches still simulate the
+schematic subcircuits, since the loop is cut inside the drawn cell; the loop bench
+carries the extracted gate, out and sum wiring as lumped capacitors (``benches/loop.sp``),
+and the amplifier bench carries none.
+
+9.4 Run time on the extracted core
+----------------------------------
+
+The extracted core has 580 capacitors between its nets, and a whole-circuit run on it took
+about 1.6 times as long as on the schematic with the default sparse solver (a 288-cycle
+run at slow_cold, a quarter of full scale: about 10 minutes). With KLU the same two runs
+took 7.6 minutes (slow mode) and 6.2 minutes (fast mode) and gave the same ones counts and
+decisions, so the whole-circuit decks (modulator, step, Vinv start-up, and the agreement
+and step-check decks made from the modulator deck) use KLU. No noise analysis runs in them.
