@@ -14,8 +14,10 @@ in series with its input in p2, so the error cancels and the integrator leaks as
 rather than 1/A. The switches at the Vinv nodes are driven by a boosted clock made from
 vdd inside the integrator, and the comparator decides on the fall of p2 and holds the
 bit as charge until the DAC has used it. The blocks in the vdd domain are built at
-transistor level; the behavioural model, the decimator and the drawn integrator core are
-not built yet.
+transistor level, and the integrator core (its amplifier, switches, boosters and MIM
+array) is drawn by one gdstk script, `layout/integrator.py`; every whole-circuit run
+simulates its extracted netlist. The behavioural model and the decimator are not built
+yet.
 
 ```
            vdd domain (0.8 V to 0.9 V)                                  vdd_logic domain (1.8 V)
@@ -73,9 +75,13 @@ the sky130A kit under `$PDK_ROOT`, and `signoff`):
 | Command | What it does |
 |---|---|
 | `make signoff` | The main job: every bench at every corner, mismatch samples and planted faults, judged by `signoff run signoff/fagusdelta.toml`. |
-| `make test` | The project's own tests (pytest): the bench measurements against signals with known answers. `.ci/run` calls it. |
+| `make test` | The project's own tests (pytest): the bench measurements against signals with known answers, and the layout script. `.ci/run` calls it. |
 
-Both install the pinned Python packages of `requirements.txt` first (`make deps`).
+Both install the pinned Python packages of `requirements.txt` first (`make deps`), and
+`make signoff` draws the integrator core first (`make layout`, which writes
+`build/gds/integrator.gds`) and signs it off alone (`signoff/integrator.toml`: DRC in
+KLayout and Magic, LVS, extraction and the step error on the extracted core) before the
+whole modulator.
 `make sim BENCH=amp CORNER=slow_cold` runs one bench at one corner while designing.
 Outside CI, `make crossings` runs the short benches at the skewed and mixed corners, and
 `make stepcheck` compares a whole-circuit run at the sign-off time step with one four
@@ -93,6 +99,7 @@ specification's limits, and ends in one verdict line. Only `SIGNOFF PASS` is sig
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and `modulator.spice` above them |
 | `benches/` | ngspice benches, their measurement code (`measure.py`) and the device tables (`gmid/`) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The gdstk script of the integrator core and the script of its plot |
+| `signoff/` | The sign-off configurations (modulator, drawn integrator core), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code; planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, design notes and plots |
