@@ -45,10 +45,10 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 .save v(xdut.out) v(xdut.p1e) v(xdut.p2e) v(xdut.p1eb) v(xdut.p2eb) v(xdut.p2) v(xdut.dac) v(xdut.vinv)
 .save v(xdut.xint.xnet_top) v(period) v(vdd)
 
-* KLU solver: on the extracted core it gave the same ones counts as the
-* default sparse solver (slow_cold, a quarter of full scale, both modes) in
-* about two thirds of the CPU time. No noise analysis runs here (KLU breaks
-* .noise).
+* KLU solver, as in the modulator bench, where on the extracted core it gave
+* the same ones counts as the default sparse solver in about two thirds of the
+* CPU time; this bench was not compared on its own. No noise analysis runs
+* here (KLU breaks .noise).
 .option klu
 .control
 set num_threads=1

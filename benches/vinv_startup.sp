@@ -27,10 +27,10 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 .save v(xdut.p1) v(xdut.vinv)
 .tran {per/1000} {48*per}
 
-* KLU solver: on the extracted core it gave the same ones counts as the
-* default sparse solver (slow_cold, a quarter of full scale, both modes) in
-* about two thirds of the CPU time. No noise analysis runs here (KLU breaks
-* .noise).
+* KLU solver, as in the modulator bench, where on the extracted core it gave
+* the same ones counts as the default sparse solver in about two thirds of the
+* CPU time; this bench was not compared on its own. No noise analysis runs
+* here (KLU breaks .noise).
 .option klu
 .control
 set num_threads=1
