@@ -6,10 +6,33 @@
 
 * ---- Transmission gate ---------------------------------------------------------
 .subckt integrator_tgate a b on onb vdd vss
-* W/L 133 nfet and 56 pfet: under 1 MOhm across 0.08 V to 0.72 V at slow_cold
-xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8  as=5.8  pd=40.58 ps=40.58
+* W/L 133 nfet and 56 pfet: under 1 MOhm across 0.08 V to 0.72 V at slow_cold.
+* Written in 2 um fingers as drawn: ten of the nfet, fourteen of the pfet.
+xn1  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn5  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn6  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn7  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn8  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn9  a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn10 a    on   b    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * L 0.5: at L 0.35 the off DAC switch leaks 0.7 uA into the sampled input at fast_hot
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5  ad=8.12 as=8.12 pd=56.58 ps=56.58
+xp1  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp5  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp6  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp7  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp8  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp9  a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp10 a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp11 a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp12 a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp13 a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp14 a    onb  b    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends integrator_tgate
 
 * ---- Switch at a vinv node -------------------------------------------------------

@@ -598,3 +598,22 @@ run at slow_cold, a quarter of full scale: about 10 minutes). With KLU the same 
 took 7.6 minutes (slow mode) and 6.2 minutes (fast mode) and gave the same ones counts and
 decisions, so the whole-circuit decks (modulator, step, Vinv start-up, and the agreement
 and step-check decks made from the modulator deck) use KLU. No noise analysis runs in them.
+
+9.5 The replica's wide devices tripped away from the drawn fingers
+------------------------------------------------------------------
+
+On the extracted core the modulator's density error at a quarter of full scale rose to
+0.039 at fast_hot in slow mode (0.0039 on the schematic), and the step bench there read an
+input-referred offset of 26 mV, against 12 mV on the schematic. The drawn legs are rows of
+fingers (the pull-up as three 1.8 um fingers, the source switches as two 1.5 um and five
+1.8 um fingers), while ``vinv_ref`` still wrote each device as one wide transistor. The
+kit's models are binned by width, so the two are different devices: a DC run of sixteen
+self-biased legs of each kind put their trip points 50 mV apart at fast_hot in slow mode,
+20 mV at typical and 14 mV at slow_cold.
+
+Fix: ``vinv_ref``, ``inverter_amp`` and the transmission gates of ``integrator`` are
+written finger by finger as drawn, with junction areas per finger. The step bench on the
+extracted core then read 3.0 mV at fast_hot in slow mode and the density error there
+became 0.0117 (``signoff sim signoff/fagusdelta.toml integrator_step --corner fast_hot
+--at speed=0`` and ``modulator`` at dc_input 0.25, 2026-12-22); the eight mismatch samples
+of that run, at fast_hot, ranged from 0.0039 to 0.0195.
