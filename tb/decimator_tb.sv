@@ -55,7 +55,8 @@ module decimator_tb;
     task automatic close_strobe();
         if (strobe_open && sampled_valid !== 1'b0) begin
             failures++;
-            $display("mismatch: bit %0d: valid %b where no word is due", bits_played, sampled_valid);
+            $display("mismatch: bit %0d: valid %b (data %0d) where no word is due",
+                     bits_played, sampled_valid, sampled_data);
         end
         strobe_open = 1'b0;
     endtask

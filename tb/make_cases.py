@@ -77,9 +77,11 @@ class Script:
         return path
 
 
-def start_with(script, filler_level, reset_bits=4):
+def start_with(script, filler_level, reset_bits=4, speed=0):
+    """Power-up: rst_n low for reset_bits bits, then released. The bits that no
+    word may hold are filler_level, so a leak into the history shows."""
     filler = [filler_level] * max(reset_bits, START_DELAY)
-    script.speed(0)
+    script.speed(speed)
     script.reset(0)
     script.play(filler[:reset_bits])
     script.reset(1)
@@ -193,8 +195,8 @@ def transistor():
     bits = [int(line) for line in lines if not line.startswith("#")]
     if not bits or any(level not in (0, 1) for level in bits):
         raise ValueError(f"{TRANSISTOR_BITS} holds no bits, or values other than 0 and 1")
-    script = Script("transistor", "bits of a whole-circuit transistor run")
-    start_with(script, 1 - bits[0])
+    script = Script("transistor", "bits of a whole-circuit transistor run in fast mode")
+    start_with(script, 1 - bits[0], speed=1)
     script.play(bits)
     return script
 

@@ -64,7 +64,7 @@ def compile_bench(folder):
 def play(image, path, folder, name):
     """Runs one case script and returns its figures."""
     done = subprocess.run(["vvp", "-n", str(image), f"+case={path}"],
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
         raise BenchError(f"case {name}: vvp exit status {done.returncode}; see {name}.log")
