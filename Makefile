@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fagusdelta.toml
 CORNER  ?= typical
 
-.PHONY: all deps test layout signoff sim gmid crossings stepcheck clean
+.PHONY: all deps test layout signoff sim gmid crossings stepcheck flow clean
 
 all: test
 
@@ -55,6 +55,10 @@ crossings: deps layout
 # ---- Whole circuit at the sign-off step and four times finer, outside CI ------------------
 stepcheck: layout
 	signoff sim benches/stepcheck/stepcheck.toml stepcheck --corner typical --at speed=1 --at dc_input=0
+
+# ---- Decimator through ORFS, slack at the slow and fast corners ----------------------
+flow:
+	$(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build
