@@ -3,8 +3,10 @@
 # agreement.py            Whole circuit in slow mode against ideal density
 # ==========================================================================
 """Runs the modulator deck in slow mode at the corner and DC input that signoff
-gives, on signoff's header and netlist, and prints the density error. The
-model's half of the agreement row joins it once the model exists."""
+gives, on signoff's header and netlist, and prints the density error. Then the
+behavioural model, with parameters from block runs at the same corner and input,
+counts the same 256 cycles, and model_error is the distance between the two
+ones-densities."""
 
 import os
 import re
@@ -14,7 +16,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+
+MODEL_SEED = 1
+MODEL_CYCLES = 40
 
 
 def deck_text(header, netlist, speed, dc_input, steps=None):
@@ -60,6 +66,19 @@ def main():
     print(f"power_uw = {power[1] if power else 'failed'}")
     print(f"density_error = {measure.density_error(density, measure.environment_number('SIGNOFF_DC_INPUT')):.6f}")
     measure.check_decisions(folder, time, clock, bit, high)
+
+    # ---- Model at the same corner and input ----
+    import bench
+    import loop
+    dc_input = measure.environment_number("SIGNOFF_DC_INPUT")
+    parameters, _ = bench.characterise_corner(
+        folder / "model", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+        measure.environment_number("SIGNOFF_VDD"), measure.environment_number("SIGNOFF_TEMP"),
+        0, dc_input, MODEL_CYCLES, need_memory=False)
+    model_density = loop.ones_density(parameters, dc_input, MODEL_SEED)
+    print(f"model_integrator_offset_mv = {parameters.integrator_offset * 1e3:.3f}")
+    print(f"model_density = {model_density:.6f}")
+    print(f"model_error = {abs(model_density - density):.6f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,221 @@
+# ==========================================================================
+# test_model.py           Known answers for the behavioural model
+# ==========================================================================
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+import loop  # noqa: E402
+import sndr  # noqa: E402
+import spice  # noqa: E402
+
+
+def lowest_sndr(parameters):
+    results = []
+    for seed, phase in bench.RECORDS:
+        bits = loop.run(parameters, sndr.tone(parameters.vdd, phase, bench.LEAD), seed)[bench.LEAD:]
+        results.append(sndr.sndr_db(2.0 * bits - 1))
+    return min(results)
+
+
+def realistic():
+    """Ideal loop with an inverter-like gain table: about 40 at mid-supply, falling
+    towards the rails."""
+    parameters = loop.ideal()
+    levels = np.linspace(0.05, 0.80, 301)
+    gains = 1 + 40 * np.exp(-((levels - 0.425) / 0.2) ** 2)
+    return dataclasses.replace(parameters, levels=levels, gains=gains, memory=0.01, step_gain=0.22)
+
+
+@pytest.fixture(scope="module")
+def ideal_sndr():
+    return lowest_sndr(loop.ideal())
+
+
+# ---- SNDR code ----------------------------------------------------------------------
+
+def test_sndr_of_a_sine_in_white_noise():
+    rng = np.random.default_rng(5)
+    amplitude, sigma = 0.5, 0.01
+    signal = amplitude * np.sin(2 * np.pi * 128 * np.arange(sndr.RECORD) / sndr.RECORD + 0.3)
+    signal += rng.normal(0, sigma, sndr.RECORD)
+    bins = (sndr.LAST_BIN - sndr.DC_BINS + 1) - (2 * sndr.LOBE + 1)
+    expected = 10 * math.log10((amplitude ** 2 / 2) / (sigma ** 2 * bins / (sndr.RECORD / 2)))
+    assert sndr.sndr_db(signal) == pytest.approx(expected, abs=0.5)
+
+
+def test_sndr_counts_the_whole_second_harmonic_at_the_band_edge():
+    # -47 dBc at bin 256 and no noise: the reading must be 47 dB. A sum that stops
+    # at bin 255 sees about a quarter of the harmonic and reads some 6 dB high.
+    index = np.arange(sndr.RECORD)
+    harmonic = 10 ** (-47 / 20)
+    signal = np.sin(2 * np.pi * 128 * index / sndr.RECORD) + harmonic * np.sin(2 * np.pi * 256 * index / sndr.RECORD + 1)
+    assert sndr.sndr_db(signal) == pytest.approx(47, abs=0.5)
+    assert sndr.sndr_db(signal, last_bin=255) > 50
+
+
+def test_sndr_refuses_a_short_or_garbled_record():
+    with pytest.raises(ValueError):
+        sndr.sndr_db(np.ones(1000))
+    signal = np.sin(np.arange(sndr.RECORD))
+    signal[5] = np.nan
+    with pytest.raises(ValueError):
+        sndr.sndr_db(signal)
+
+
+def test_tone_sits_in_bin_128_at_minus_6_dbfs():
+    inputs = sndr.tone(0.85, 0.0, lead=100)
+    assert inputs.size == sndr.RECORD + 100
+    record = inputs[100:] - 0.425
+    spectrum = np.abs(np.fft.rfft(record))
+    assert int(np.argmax(spectrum)) == 128
+    assert np.max(np.abs(record)) == pytest.approx(0.425 / 2, rel=1e-3)
+
+
+# ---- Ideal loop -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("dc_input", [-0.8, -0.4, 0.0, 0.25, 0.4, 0.8])
+def test_ideal_loop_density_is_exact_to_one_count(dc_input):
+    density = loop.ones_density(loop.ideal(), dc_input, seed=1)
+    assert abs(density - (1 + dc_input) / 2) <= 1 / 256
+
+
+def test_ideal_loop_sndr_lies_in_the_first_order_range(ideal_sndr):
+    assert 53 <= ideal_sndr <= 61
+
+
+# ---- Parameters move the figures the right way --------------------------------------
+
+def test_twice_the_cs_to_cf_ratio_costs_sndr():
+    # The state then spans twice the output range, out where the gain falls.
+    base = realistic()
+    doubled = dataclasses.replace(base, cs=2 * base.cs, step_gain=2 * base.step_gain)
+    assert lowest_sndr(doubled) < lowest_sndr(base) - 3
+
+
+def test_a_swapped_dac_sign_breaks_the_loop():
+    parameters = loop.ideal()
+    swapped = dataclasses.replace(parameters, dac_high=parameters.dac_low, dac_low=parameters.dac_high)
+    with pytest.raises(loop.ParameterError):
+        swapped.check()
+    # run without the check: positive feedback pins the bits
+    swapped.check = lambda: None
+    density = float(np.mean(loop.run(swapped, np.full(288, 0.6 * parameters.vdd), seed=1)[32:]))
+    assert abs(density - 0.6) > 0.3
+
+
+@pytest.mark.parametrize("offset", [0.017, -0.017])
+def test_an_integrator_offset_shifts_the_density_by_its_size(offset):
+    # 17 mV is 0.02 of the 0.85 V DAC span in ones-density
+    parameters = dataclasses.replace(loop.ideal(), integrator_offset=offset)
+    density = loop.ones_density(parameters, 0.0, seed=1)
+    assert density - 0.5 == pytest.approx(offset / 0.85, abs=1.5 / 256)
+
+
+def test_a_comparator_offset_leaves_the_density_but_costs_sndr_when_large():
+    large = dataclasses.replace(realistic(), comparator_offset=0.08)
+    assert loop.ones_density(large, 0.0, seed=1) == pytest.approx(0.5, abs=1.5 / 256)
+    assert lowest_sndr(large) < lowest_sndr(realistic()) - 0.5
+
+
+def test_low_gain_leaks_and_costs_sndr():
+    base = realistic()
+    weak = dataclasses.replace(base, gains=1 + (base.gains - 1) / 8)
+    assert lowest_sndr(weak) < lowest_sndr(base) - 1
+
+
+def test_more_noise_costs_sndr(ideal_sndr):
+    noisy = dataclasses.replace(loop.ideal(), amplifier_noise=0.008)
+    assert lowest_sndr(noisy) < ideal_sndr - 3
+
+
+def test_noise_follows_kt_over_c():
+    parameters = loop.ideal(temperature=27)
+    input_rms, comparator_rms = loop.noise_levels(parameters)
+    kt = 1.380649e-23 * 300.15
+    assert input_rms == pytest.approx(math.sqrt(2 * kt / 100e-15 + kt / 400e-15))
+    assert comparator_rms == pytest.approx(math.sqrt(kt / 20e-15))
+    hot = loop.noise_levels(loop.ideal(temperature=70))[0]
+    assert hot / input_rms == pytest.approx(math.sqrt(343.15 / 300.15))
+
+
+# ---- Missing or garbled parameters ------------------------------------------------------
+
+@pytest.mark.parametrize("change", [
+    {"cs": None}, {"cs": float("nan")}, {"cs": 100.0}, {"gains": np.ones(101)},
+    {"levels": np.linspace(1, 0, 101)}, {"step_gain": 1.5}, {"memory": -0.01},
+    {"integrator_offset": 0.3}, {"dac_high": 0.2}, {"temperature": "hot"},
+    {"amplifier_noise": -1e-6}, {"centre": 2.0},
+])
+def test_garbled_parameters_fail(change):
+    parameters = dataclasses.replace(loop.ideal(), **change)
+    with pytest.raises(loop.ParameterError):
+        loop.run(parameters, np.full(64, 0.4), seed=1)
+
+
+# ---- Netlist reading --------------------------------------------------------------------
+
+HEADER = """* nokit corner
+.param corner_factor=1
+.include "{kit}"
+"""
+
+
+def write_kit(folder, area=2e-15, growth=1.5e-7):
+    kit = folder / "parameters_cap_test.spice"
+    kit.write_text(f".param sw_cap_mim_ca = {{{area}+corner_factor*1e-16}}\n"
+                   f".param sw_cap_mim_dw = {{{growth}+corner_factor*0.0}}\n")
+    header = folder / "header.spice"
+    header.write_text(HEADER.format(kit=kit))
+    return header
+
+
+def test_capacitors_from_the_schematic_network(tmp_path):
+    header = write_kit(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "integrator.spice").read_text()
+                       + (ROOT / "cells" / "comparator.spice").read_text())
+    capacitors = spice.integrator_capacitors(header, netlist)
+    unit = 2.1e-15 * (7.07 + 0.15) ** 2
+    assert capacitors["cs"] == pytest.approx(unit)
+    assert capacitors["cf"] == pytest.approx(4 * unit)
+    assert capacitors["ch"] == pytest.approx(4 * unit)
+    assert capacitors["ct"] == pytest.approx(4 * unit)
+    assert spice.comparator_capacitance(header, netlist) == pytest.approx(2 * 2.1e-15 * 2.25 ** 2)
+
+
+def test_capacitors_from_a_flat_extracted_integrator(tmp_path):
+    header = write_kit(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt integrator vin dac vinv out vss\n"
+                       "X1 xnet_top xnet_bottom sky130_fd_pr__cap_mim_m3_1 l=5 w=10\n"
+                       "X2 sum out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n"
+                       "X3 gate xnet_top sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n"
+                       "X4 out xnet_track sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n"
+                       "X5 vss vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n"
+                       "C1 sum out 1f\n.ends\n")
+    capacitors = spice.integrator_capacitors(header, netlist)
+    assert capacitors["cs"] == pytest.approx(2.1e-15 * 10.15 * 5.15)
+    assert capacitors["cf"] == pytest.approx(2.1e-15 * 10.15 ** 2)
+
+
+def test_a_netlist_without_cs_fails(tmp_path):
+    header = write_kit(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt integrator out sum\nX2 sum out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n.ends\n")
+    with pytest.raises(spice.MeasureError, match="cs"):
+        spice.integrator_capacitors(header, netlist)
+
+
+def test_a_header_without_capacitor_parameters_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param corner_factor=1\n")
+    with pytest.raises(spice.MeasureError):
+        spice.mim_area_parameters(header)
