@@ -34,7 +34,7 @@ def characterise_corner(folder, header, netlist, vdd, temperature, speed, dc_inp
     figures that they gave."""
     capacitors = spice.integrator_capacitors(header, netlist)
     comparator_capacitance = spice.comparator_capacitance(header, netlist)
-    amplifier = characterise.characterise_amplifier(folder, header, netlist, vdd, capacitors)
+    amplifier = characterise.characterise_amplifier(folder, header, netlist, vdd, speed, capacitors)
     comparator = characterise.characterise_comparator(folder, header, netlist, vdd, speed)
     integrator = characterise.characterise_integrator(folder, header, netlist, vdd, speed, dc_input, cycles,
                                                       need_memory)

@@ -22,12 +22,12 @@ def deck_head(title, header, netlist):
 
 # ---- Amplifier: DC transfer, gain table, noise -------------------------------------
 
-def amplifier_deck(header, netlist, vdd, load):
+def amplifier_deck(header, netlist, vdd, speed, load):
     """DC transfer of the amplifier in the mode's legs, the replica's Vinv, and the
     input-referred noise at Vinv. Default sparse solver, since KLU breaks .noise."""
     return deck_head("model amplifier", header, netlist) + f"""
 vdd    vdd    0 {{vdd}}
-vspeed speed  0 {{speed*vdd}}
+vspeed speed  0 {{{speed:g}*vdd}}
 xref   vinv   speed vdd 0 vinv_ref
 
 * ---- DC transfer ----
@@ -90,9 +90,9 @@ def unity_frequency(frequency, gain):
     return math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
 
 
-def characterise_amplifier(folder, header, netlist, vdd, capacitors):
+def characterise_amplifier(folder, header, netlist, vdd, speed, capacitors):
     load = capacitors["ct"] + capacitors["cf"]
-    output = spice.run_deck(folder, "amplifier", amplifier_deck(header, netlist, vdd, load))
+    output = spice.run_deck(folder, "amplifier", amplifier_deck(header, netlist, vdd, speed, load))
     vinv = spice.printed(output, "vinv_op")
     trip = spice.printed(output, "trip_out")
     gate, (out,) = spice.read_columns(folder / "amplifier_dc.txt", 1)
@@ -206,14 +206,14 @@ def characterise_comparator(folder, header, netlist, vdd, speed, span_mv=12, ste
 WARM = 4
 
 
-def integrator_deck(header, netlist, vdd, per, level, cycles):
+def integrator_deck(header, netlist, vdd, speed, per, level, cycles):
     return deck_head("model integrator", header, netlist) + f"""
 vdd    vdd       0 {{vdd}}
 vdrive drive     0 {level:.6g}
 xrin   drive     vin 0 sky130_fd_pr__res_high_po_0p35 l=9
 vclk   clkdrive  0 pulse(0 {{vdd}} {per / 4:.9g} 5n 5n {per / 2 - 5e-9:.9g} {per:.9g})
 xrclk  clkdrive  clk 0 sky130_fd_pr__res_high_po_1p41 l=3
-vspeed spdrive   0 {{speed*vdd}}
+vspeed spdrive   0 {{{speed:g}*vdd}}
 xrspd  spdrive   speed 0 sky130_fd_pr__res_high_po_1p41 l=3
 
 xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clock_gen
@@ -284,7 +284,7 @@ def characterise_integrator(folder, header, netlist, vdd, speed, dc_input, cycle
     memory coefficient and the output levels that the run visited."""
     per = period(speed)
     level = vdd / 2 * (1 + dc_input)
-    spice.run_deck(folder, "integrator", integrator_deck(header, netlist, vdd, per, level, cycles))
+    spice.run_deck(folder, "integrator", integrator_deck(header, netlist, vdd, speed, per, level, cycles))
     time, (phase, out, dac, vin) = spice.read_columns(folder / "integrator.txt", 4)
     decisions = spice.measure.decision_times(time, phase, vdd)
     if decisions.size < cycles:
