@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fagusdelta.toml
 CORNER  ?= typical
 
-.PHONY: all deps test layout signoff sim gmid crossings stepcheck flow clean
+.PHONY: all deps test layout signoff sim gmid crossings stepcheck decimator decimator-cases transistor-bits flow clean
 
 all: test
 
@@ -55,6 +55,18 @@ crossings: deps layout
 # ---- Whole circuit at the sign-off step and four times finer, outside CI ------------------
 stepcheck: layout
 	signoff sim benches/stepcheck/stepcheck.toml stepcheck --corner typical --at speed=1 --at dc_input=0
+
+# ---- Decimator testbench in Icarus -------------------------------------------------------
+decimator:
+	$(PYTHON) tb/run_decimator.py
+
+decimator-cases:
+	$(PYTHON) tb/make_cases.py
+
+# ---- Bitstream of one whole-circuit run for the decimator cases, outside CI ------------
+transistor-bits: layout
+	$(PYTHON) tb/transistor_bits.py
+	$(PYTHON) tb/make_cases.py
 
 # ---- Decimator through ORFS, slack at the slow and fast corners ----------------------
 flow:

@@ -94,6 +94,11 @@ cwire_bit bit 0 10f
 * at sf, 70 C and at slow_cold, 20 kHz (trapezoidal and default tolerance),
 * which runs at a tenth of the step do not show.
 .options trtol=1 method=gear reltol=1e-4
+* gmin 1e-15 in every clocked bench. The default 1e-12 S across every junction
+* drains 0.5 pA from each switch junction on the floating top, sum and gate
+* nodes at any temperature (0.3 fC a cycle in slow mode, several mV of offset),
+* where the kit's own junction current is below 0.07 pA.
+.option gmin=1e-15
 .tran {per/400} {30.5*per} 0 {per/400}
 
 .control

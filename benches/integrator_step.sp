@@ -50,6 +50,10 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 * CPU time; this bench was not compared on its own. No noise analysis runs
 * here (KLU breaks .noise).
 .option klu
+* gmin 1e-15, as in the modulator bench. With the default 1e-12 S the junction
+* drain on the floating nodes moved the output by 1.3 mV over a stretched p2 in
+* slow mode at typical, which read as a step error of 1.4 %.
+.option gmin=1e-15
 .control
 set num_threads=1
 op

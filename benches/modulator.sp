@@ -35,6 +35,11 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 * about two thirds of the CPU time. No noise analysis runs here (KLU breaks
 * .noise).
 .option klu
+* gmin 1e-15 in every clocked bench. The default 1e-12 S across every junction
+* drains 0.5 pA from each switch junction on the floating top, sum and gate
+* nodes at any temperature (0.3 fC a cycle in slow mode, several mV of offset),
+* where the kit's own junction current is below 0.07 pA.
+.option gmin=1e-15
 .control
 set num_threads=1
 run

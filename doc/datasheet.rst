@@ -6,26 +6,47 @@ fagusdelta datasheet
 =============
 
 fagusdelta is a single-ended first-order switched-capacitor delta-sigma modulator in
-SKY130 for an always-on sensor channel. It runs from 0.8 V to 0.9 V over 0 °C to 70 °C.
-The input is ratiometric: full scale is ±VDD/2 about VDD/2, so the ideal ones-density is
-vin/VDD. The bitstream and its clock are level-shifted into a 1.8 V domain for a sinc²
-decimator.
+SKY130 for an always-on sensor channel, with a sinc² decimator. It runs from 0.8 V to
+0.9 V over 0 °C to 70 °C. The input is ratiometric: full scale is ±VDD/2 about VDD/2, so
+the ideal ones-density is vin/VDD. The bitstream and its clock are level-shifted into a
+1.8 V domain, where the decimator delivers a 15-bit word 16384·D every 128 bits.
 
-The integrator is a correlated-double-sampling integrator around an inverter amplifier
-of sixteen identical legs of low-threshold devices in weak inversion. In p1, CS samples
-vin against Vinv while CT closes the amplifier round its own output and CH stores the
-amplifier's input error. In p2, CH sits in series with the amplifier input, so that error
-cancels, and CS dumps its charge into CF, which has no switch in series.
+The integrator is a correlated-double-sampling (CDS) integrator around an inverter
+amplifier of sixteen identical legs of low-threshold devices in weak inversion. In p1,
+CS samples vin against Vinv while CT closes the amplifier round its own output and CH
+stores the amplifier's input error. In p2, CH sits in series with the amplifier input, so
+that error cancels, and CS moves its charge into CF, which has no switch in series. The
+switches at the Vinv nodes are minimum nfets on a boosted clock made from vdd inside the
+integrator. A speed pin selects one amplifier leg at a 20 kHz clock or sixteen legs at
+320 kHz. The integrator core (amplifier, switches, boosters and MIM array) is drawn, and
+every whole-circuit figure below is simulated on its extracted netlist.
 
-2 Ports
-=======
+2 Block diagram
+===============
 
-The ports of the modulator (``cells/modulator.spice``) are listed below.
+The blocks and their connections are shown below.
+
+::
+
+             vdd domain (0.8 V to 0.9 V)                                 vdd_logic domain (1.8 V)
+   vin ─R─► integrator ──out──► comparator ──bit──┬──► level_shifter ──bit_logic──► decimator ──► data[14:0]
+            │  ▲   ▲  (inverter_amp, CS CF CT CH)  │                                   ▲  (sinc², OSR 128)  valid
+            │  │   └──dac◄── dac ◄─────────────────┘                                   │
+            │  └──vinv◄── vinv_ref                                                     │
+   clk ─R─► clock_gen ──p1 p2 (and early, inverted copies)──► integrator, comparator   │
+            └─────────────────────────────────────────────► level_shifter ──clk_logic─┘
+   speed ─► inverter_amp, vinv_ref (legs 2 to 16)                rst_n, speed_logic ─► decimator
+
+3 Pins
+======
+
+The pins of the modulator (``cells/modulator.spice``) and of the decimator
+(``rtl/decimator.sv``) are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Pin
      - Domain
      - Direction
      - Description
@@ -53,12 +74,29 @@ The ports of the modulator (``cells/modulator.spice``) are listed below.
      - vdd_logic
      - out
      - Bitstream and clock, level-shifted; bit_logic is read on the falling edge of clk_logic
+   * - rst_n
+     - vdd_logic
+     - in
+     - Decimator reset, active low; asserted asynchronously, released after three falling edges
+   * - speed_logic
+     - vdd_logic
+     - in
+     - Copy of speed in the 1.8 V domain, through a two-stage synchroniser; a change restarts the filter
+   * - data[14:0]
+     - vdd_logic
+     - out
+     - 16384·D, held from one strobe to the next
+   * - valid
+     - vdd_logic
+     - out
+     - One-cycle strobe every 128 bits, low after a start until the filter holds 255 bits
 
-3 Operating modes
-=================
+4 Operating conditions
+======================
 
 The speed pin selects one of the two modes below. A change of speed takes effect at the
-next clock edge.
+next clock edge, and the decimator's words are not valid until a full history has
+passed in the new mode.
 
 .. list-table::
    :header-rows: 1
@@ -68,22 +106,53 @@ next clock edge.
      - Clock
      - Amplifier and reference legs
      - Band (OSR 128)
+     - Test tone
    * - Slow
      - 0
      - 20 kHz
      - 1
      - 78.125 Hz
+     - 39.0625 Hz
    * - Fast
      - 1
      - 320 kHz
      - 16
      - 1.25 kHz
+     - 625 Hz
 
-4 Blocks
+The sign-off corners are listed below. Every whole-circuit bench feeds vin through
+10 kΩ and clk through 1 kΩ with 5 ns edges, and loads bit_logic with a
+sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 0.85 V
+     - 27 °C
+     - nominal
+   * - slow_cold
+     - ss
+     - 0.80 V
+     - 0 °C
+     - high
+   * - fast_hot
+     - ff
+     - 0.90 V
+     - 70 °C
+     - low
+
+5 Blocks
 ========
 
-Each block is one hand-written subcircuit in ``cells/``, with the reason for each size
-beside the device. The main sizes are listed below.
+Each analog block is one hand-written subcircuit in ``cells/``, with the reason for each
+size beside the device. The main sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -91,23 +160,24 @@ beside the device. The main sizes are listed below.
    * - Block
      - Content
    * - inverter_amp
-     - 16 legs, each nfet_01v8_lvt 0.9/0.8 um and pfet_01v8_lvt 5.4/0.8 um with source
-       switches; leg 1 always on. L of 0.8 um sets gm per unit of gate capacitance for
-       the slow_cold time constant, with the gain checked at fast_hot
-       (``doc/plots/gmid_tables.png``, made by ``benches/gmid/gmid_tables.py``).
+     - 16 legs, each nfet_01v8_lvt 0.9/0.8 um and pfet_01v8_lvt 5.4/0.8 um (three
+       fingers of 1.8 um) with source switches; leg 1 always on. L of 0.8 um sets gm per
+       unit of gate capacitance for the slow_cold time constant, with the gain checked
+       at fast_hot (``doc/plots/gmid_tables.png``, made by
+       ``benches/gmid/gmid_tables.py``).
    * - integrator
-     - CS 100 fF, CF 400 fF, CH = CT = 400 fF, all cap_mim_m3_1 units of 100 fF. Input and
-       DAC switches are transmission gates of 20/0.15 um and 28/0.5 um. The four switches
-       at Vinv nodes are minimum nfets driven by a boosted clock (1.39 V to 1.43 V) from a
-       50 fF pump on vdd. The switched-capacitor network is its own subcircuit beside the
-       amplifier.
+     - CS 100 fF, CF 400 fF, CH = CT = 400 fF, all cap_mim_m3_1 units of 100 fF in a
+       common-centroid block inside a ring of dummies. Input and DAC switches are
+       transmission gates of 20/0.15 um and 28/0.5 um in 2 um fingers. The four switches
+       at Vinv nodes are minimum nfets driven by a boosted clock from a 50 fF pump on
+       vdd. The switched-capacitor network is its own subcircuit beside the amplifier.
    * - vinv_ref
-     - 16 replica legs, the same devices as the amplifier's and switched like them, and a
-       1 pF hold capacitor.
+     - 16 replica legs, finger for finger the amplifier's devices and switched like
+       them, and a 1 pF hold capacitor.
    * - comparator
      - Auto-zeroed inverter preamplifier whose input capacitor pair samples VDD/2 from two
-       equal 10 fF MIM units, a clocked copy that drives a regenerative latch in p2, and a
-       20 fF hold node that takes the decision in p1 only and drives the bit.
+       equal 10 fF MIM units, a regenerative latch released on the fall of p2, and a hold
+       that takes the decision in p1 only and drives the bit.
    * - dac
      - Two inverters; the second drives the CS bottom plate.
    * - clock_gen
@@ -116,107 +186,131 @@ beside the device. The main sizes are listed below.
    * - level_shifter
      - Cross-coupled 1.8 V pfets (0.42/2 um) with nfet_01v8_lvt pull-downs (2/0.25 um);
        two instances carry bit and clk.
+   * - decimator
+     - Two 15-bit integrators at the bit rate, a 7-bit decimation counter and two 15-bit
+       combs at the output rate, on sky130_fd_sc_hd, every register on the falling edge
+       of clk_logic.
 
-5 Results
-=========
+The drawn integrator core (``layout/integrator.py``) measures 99 um by 108 um
+(10 667 um²) and is shown in section 9.
 
-The results below come from the sign-off run of these sources on 2026-12-22 (``.ci/run``
-on a clean clone, ``signoff run signoff/fagusdelta.toml``), on the schematic netlists with
-estimated wire loads. No layout is extracted yet. Each figure is the worst over the
-typical, slow_cold and fast_hot corners unless a corner is named.
+6 Specification
+===============
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
 
-   * - Figure
-     - Limit
-     - Result
-     - Status
-   * - Amplifier DC gain, one leg and sixteen legs
-     - ≥ 26 dB
-     - 29.70 dB and 29.07 dB (fast_hot)
-     - met
-   * - Integrator loop phase margin, one leg and sixteen legs
-     - ≥ 60°
-     - 97.2° (slow_cold) and 74.5° (fast_hot)
-     - met
-   * - Vinv loop phase margin
-     - ≥ 60°
-     - 91.4° (slow_cold)
-     - met
-   * - Integrator step error, 20 kHz and 320 kHz
-     - ≤ 1 %
-     - 0.51 % (fast_hot) and 0.36 % (slow_cold)
-     - met
-   * - Vinv start-up, 20 kHz and 320 kHz
-     - ≤ 20 cycles
-     - 1 cycle and 2 cycles (every corner)
-     - met
-   * - Ones-density error at 0.25 full scale, 20 kHz and 320 kHz
-     - ≤ 0.02
-     - 0.0039 and 0.0039
-     - met
-   * - Ones-density error at 0.25 full scale, 20 kHz, eight mismatch samples
-     - ≤ 0.02
-     - 0.0039 (typical)
-     - met
-   * - Ones-density error at five inputs, 320 kHz, typical
-     - ≤ 0.02
-     - 0.0023 to 0.0055
-     - met
-   * - Ones-density error at five inputs, 20 kHz, every corner
-     - ≤ 0.02
-     - 0.0023 to 0.0094 (fast_hot, dc_input -0.8)
-     - met
-   * - Power at typical, 20 kHz and 320 kHz
-     - ≤ 2 µW, ≤ 20 µW
-     - 0.45 µW and 5.29 µW
-     - met
+7 Power
+=======
 
-The step bench prints, beside the step error, the figures below, which no row holds.
-They come from the same run.
+Power is the mean current from vdd times vdd over the 288 cycles of the density run at
+a quarter of full scale, with the extracted core; the decimator and the level shifters'
+1.8 V side are excluded. The specification gives power at the typical corner (table in
+section 6). At fast_hot the same run gave 9.7 µW in slow mode
+(``signoff sim signoff/fagusdelta.toml modulator --corner fast_hot --at speed=0``,
+2026-12-22), where the one enabled leg and the fifteen disabled legs leak about ten times
+the typical current. The amplifier's crowbar current, printed by the amp bench on the
+schematic and held by no row, is about 0.19 µA (one leg) and 2.9 µA (sixteen legs) at
+typical.
 
-.. list-table::
-   :header-rows: 1
+8 Decimator
+===========
 
-   * - Corner and mode
-     - p2 residual
-     - Output movement in p1
-     - Input-referred offset
-     - Top plate against vinv at the end of p1
-   * - typical, 20 kHz / 320 kHz
-     - 0.39 % / 0.026 %
-     - 6.2 mV / 6.3 mV
-     - 9.4 mV / 7.1 mV
-     - 0.005 mV / 0.004 mV
-   * - slow_cold, 20 kHz / 320 kHz
-     - 0.34 % / 0.23 %
-     - 6.0 mV / 6.2 mV
-     - 2.5 mV / 1.0 mV
-     - 0.018 mV / 0.004 mV
-   * - fast_hot, 20 kHz / 320 kHz
-     - 0.55 % / 0.050 %
-     - 9.8 mV / 8.5 mV
-     - 10.0 mV / 6.3 mV
-     - 0.008 mV / 0.002 mV
+The decimator is a sinc² CIC filter at an oversampling ratio of 128. Its impulse response
+is a triangle of 255 taps that sums to 16384, so the word is 16384·D for a ones-density D,
+and the wrap-around arithmetic of its 15-bit registers is exact. A word is taken at every
+128th bit after a start and strobed only when the filter holds all 255 bits of its
+history, so the first strobed word comes 256 bits after a start (16384 for a constant
+input of ones). A start is a release of rst_n or a change of speed_logic; the first three
+falling edges after it move the synchronisers and the fourth takes bit 0.
 
-The amplifier's crowbar current, printed by the amp bench and held by no row, is
-0.19 µA (one leg) and 2.9 µA (sixteen legs) at typical, and 2.9 µA and 27.4 µA at
-fast_hot. Power at fast_hot is 6.9 µW at 20 kHz and 51.3 µW at 320 kHz.
+The testbench (``tb/decimator_tb.sv`` in Icarus, run by ``tb/run_decimator.py``) plays
+case scripts from ``tests/cases``, made by ``tb/make_cases.py`` from the reference
+equations in ``model/decimator.py``. The cases are constant ones and zeros, alternating
+bits, D = 0.625, full-scale steps, a sine from an ideal first-order loop, random bits,
+three reset cases (rst_n released mid-stream, zeros held in reset, a one-bit reset from
+power-up), two changes of speed, and 256 bits of a whole-circuit run at typical in fast
+mode. Every cycle without an expected word must have valid low, and every unknown bit of
+data or valid after the first reset counts.
 
-6 Verification status
-=====================
+The flow (``flow/run_flow.py``) runs the stock OpenROAD flow on sky130_fd_sc_hd with a
+100 ns clock, a 5 % derate and a 0.15 ns hold margin, and times the routed block at the
+ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries. Its figures are in section 6; the
+routed block is about 6000 um² at 35 % utilisation.
+
+9 Behavioural model
+===================
+
+The model (``model/loop.py``) is the loop's difference equation at the end of each p2:
+
+    u[n+1] = u[n] − λ(u)(u[n] − Vtrip) + g(u)(x[n] − d[n] + Vos + e[n]) + m(d[n] − d[n−1])
+
+where g(u) is the integrator's step gain, λ(u) = κ/A(u)² the CDS leakage over the
+amplifier's gain A(u) at the output level, Vos the input-referred offset, m the share
+of the previous DAC step that the CDS states carry, and d[n] the DAC level chosen by the
+comparator (threshold VDD/2 plus its offset) from u[n]. e[n] is seeded Gaussian noise:
+2kT/CS + kT/CH at the corner's temperature and the amplifier's noise, which is an
+estimate from ``.noise`` on the amplifier, not from a clocked run. The comparator's
+sampling pair adds kT/C at its input.
+
+Every parameter comes from block simulations that the model bench (``model/bench.py``)
+runs at the same corner on the netlists that the sign-off simulates: the amplifier's DC
+transfer in the mode's leg count, a short clocked run of the integrator with its
+neighbours (step gain, offset and m), a staircase on the comparator (offset and DAC
+levels); the capacitances are read from the extracted netlist. SNDR is computed from
+2^16 bits with a four-term Blackman-Harris window, over bins 4 to 260 less the tone's
+main lobe, so the second harmonic on the band edge (bin 256) is counted whole. The bench
+prints the lowest of four records with different seeds and tone phases.
+
+10 Performance plots
+====================
+
+The plots are made by ``benches/plots.py`` (``python3 benches/plots.py``), which runs its
+own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
+
+.. figure:: plots/amplifier_gain.png
+
+   Amplifier DC gain over the output range at the three corners, schematic. The shaded
+   band is the output range VDD/2 ± 0.2 V.
+
+.. figure:: plots/integrator_step.png
+
+   Integrator output through cycles 28 to 33 at typical in fast mode, extracted core,
+   with the normal clock and with cycle 30 stretched to three half-periods a phase.
+
+.. figure:: plots/density_transfer.png
+
+   Ones over 256 cycles at five DC inputs in slow mode against the ideal count, extracted
+   core (agreement bench) and model with parameters from the same run.
+
+.. figure:: plots/model_spectrum.png
+
+   Model output spectrum at −6 dBFS, both modes, at the corner of the lowest SNDR, from
+   the record with the lowest of the four.
+
+.. figure:: plots/integrator_layout.png
+
+   The drawn integrator core: amplifier legs at the bottom, switches and boosters above,
+   the MIM block at the top.
+
+11 Verification
+===============
 
 The benches run at every sign-off corner in both modes: ``amp`` (DC gain at the trip
-point and at VDD/2 ± 0.2 V), ``loop`` (Middlebrook loop gain of both integrator phases,
-cut between the integrator's network and its amplifier, and of the Vinv replica),
+point and at VDD/2 ± 0.2 V), ``loop`` (loop gain of both integrator phases, cut between
+the integrator's network and its amplifier, and of the Vinv replica),
 ``integrator_step``, ``vinv_startup``, ``modulator`` (288 cycles, 256 counted at the
-1.8 V output) and ``agreement`` (five inputs in slow mode). Every whole-circuit run fails
-any bit that disagrees with the integrator output by more than 5 mV at the end of p2, or
-that changes before the DAC has used it. The ``comparator`` bench (offset, hysteresis,
-decision delay and timing margins) runs outside the sign-off rows. ``make crossings`` runs
-the short benches at the skewed and mixed corners; its results are in
-``doc/design_notes.rst`` section 8. The behavioural model, the decimator and the drawn
-integrator core are not built.
-What is open is listed in ``signoff/pending``, and each design failure met so far is in
-``doc/design_notes.rst``.
+1.8 V output), ``agreement`` (five inputs in slow mode, transistors and model) and
+``model``. Every whole-circuit run fails any bit that disagrees with the integrator output
+by more than 5 mV at the end of p2, or that changes before the DAC has used it. The
+decimator's testbench and flow run once. The integrator core has its own sign-off
+(``signoff/integrator.toml``: DRC in KLayout and Magic, LVS, extraction and the step error
+on the extracted core at every corner).
+
+Four planted faults are each applied to a copy of the project by the sign-off run: leg 1
+of the amplifier without its pull-up (amplifier gain row), a CF unit wired as CS in the
+layout (LVS), CH returned to the summing node in the schematic and the layout (model
+bench, whose characterisation then refuses the fitted CDS memory, so the SNDR rows fail
+unmeasured rather than moved), and the decimator's half-history word strobed as valid
+(decimator bench). ``make crossings`` runs the short benches at the skewed and mixed
+corners outside the sign-off. What is open is listed in ``signoff/pending``, and each
+design failure met so far is in ``doc/design_notes.rst``.

@@ -617,3 +617,52 @@ extracted core then read 3.0 mV at fast_hot in slow mode and the density error t
 became 0.0117 (``signoff sim signoff/fagusdelta.toml integrator_step --corner fast_hot
 --at speed=0`` and ``modulator`` at dc_input 0.25, 2026-12-22); the eight mismatch samples
 of that run, at fast_hot, ranged from 0.0039 to 0.0195.
+
+9.6 The simulator's gmin drained the floating nodes
+----------------------------------------------------
+
+The extracted core missed settling_slow at typical (1.28 % in the clean-clone run, 1.43 %
+with the fingered replica), while slow_cold and fast_hot gave 0.38 % and 0.66 %. A scratch
+run of the stretched cycle showed the output creeping by 1.3 mV through the three
+half-periods of p2, with the summing and top-plate nodes and the amplifier gate losing
+charge together. The same creep came with the schematic integrator and with only leg 1
+in place, at half the largest step and with Gear integration, so it was neither the
+layout, the disabled legs nor the integration method. The drain junction currents of the
+switches at those nodes read -0.50 pA at tt 27 C, -0.50 pA at ss 0 C and -0.57 pA at ff
+70 C at 0.5 V: ngspice's gmin of 1e-12 S across each junction, not the kit's junction
+model. In slow mode that is about 0.3 fC a cycle from nodes that hold 100 fF to 400 fF.
+
+Fix: every clocked bench (modulator, and the agreement and step-check decks made from
+it, integrator step, Vinv start-up, comparator) sets gmin to 1e-15 S. The step bench at
+typical in slow mode then read 0.08 % and an input-referred offset of 9.0 mV, against
+1.0 mV before; the artefact had hidden most of that offset (``signoff sim
+signoff/fagusdelta.toml integrator_step --corner typical --at speed=0``, 2026-12-22).
+
+10 Behavioural model
+====================
+
+10.1 The CDS leakage could not be fitted from a clocked run
+-----------------------------------------------------------
+
+A first characterisation drove the integrator with forced DAC patterns and fitted the
+leakage 1 − p to the output at the end of each p2. Near 1e-3 the effect on 20 cycles is
+about 0.1 mV, while the fit left 0.8 mV of misfit, and it returned negative leakages.
+Fix: the leakage is κ/A² with A from the amplifier's DC transfer at the output level and
+κ from the capacitances; the amplifier's input capacitance in κ comes from the fitted
+memory term, which is large enough to fit (about 0.01 against a misfit of 0.6 mV).
+
+10.2 The memory term cannot be fitted at mid-scale
+--------------------------------------------------
+
+At mid-scale the bits alternate strictly, so the previous DAC step and the present one
+are always opposite and the memory term is not separable from the step gain. Fix: the
+model bench characterises the integrator at a quarter of full scale. The agreement bench
+characterises at its own DC input and sets the memory term to zero where no bit repeats
+in the characterisation run; it prints ``memory_fitted`` to say which.
+
+10.3 The agreement bench's header has no speed
+----------------------------------------------
+
+The model half of the agreement bench stopped on its first run because the block decks
+took ``speed`` from the header, which the agreement bench (slow mode, no speed row) does
+not set. Fix: each block deck writes its own speed line.

@@ -32,8 +32,9 @@ below. A covering item marked *not built* does not exist yet and stands in
      - high
      - Budget from about 55 dB, the lowest of four seeded records of an ideal loop;
        CDS is mandatory; the model prints the lowest SNDR of four records.
-     - Known-answer test of the SNDR code, the ideal loop through the model's code, and
-       the sndr rows (model: *not built*).
+     - Known-answer test of the SNDR code (a sine in white noise of known in-band power),
+       the ideal loop through the model's code (lowest of four records between 53 dB and
+       61 dB), and the sndr rows (``tests/test_model.py``, ``model`` bench, built).
    * - R2
      - vinv_startup_fast at slow_cold: about 50 fC of sampling charge each cycle kicks a
        weakly driven Vinv node by 25 mV, and it never settles within 1 mV.
@@ -65,8 +66,8 @@ below. A covering item marked *not built* does not exist yet and stands in
      - medium
      - Comparator threshold at VDD/2 through an auto-zeroed preamplifier, so the swing
        is VDD/2 +- 0.2 V at every corner.
-     - ``amp`` bench gain at VDD/2 +- 0.2 V (built); ``agreement`` at dc_input +-0.8
-       (density half built, model half *not built*).
+     - ``amp`` bench gain at VDD/2 +- 0.2 V (built); ``agreement`` at dc_input +-0.8,
+       transistors and model (built).
    * - R6
      - loop_margin_fast at typical and fast_hot: switch poles inside the loop fall on
        the amplifier's own pole as gm grows 300 times over the corners.
@@ -86,16 +87,21 @@ below. A covering item marked *not built* does not exist yet and stands in
        quarter of its power.
      - high
      - The distortion sum runs through the harmonic's whole main lobe, to bin 260.
-     - Known-answer test of the SNDR code with a second harmonic at the band edge
-       (model: *not built*).
+     - Known-answer test of the SNDR code with a second harmonic of known size at the
+       band edge, which a sum that stops at bin 255 fails
+       (``tests/test_model.py::test_sndr_counts_the_whole_second_harmonic_at_the_band_edge``,
+       built); the model bench sums to bin 260.
    * - R9
      - The first word after rst_n is strobed valid with half its value, because the
        sinc² filter has seen only half of its 255-bit response.
      - high
      - valid stays low after reset and after a change of speed until the filter holds a
        full history.
-     - Decimator bench: the first strobed word for a constant input of ones is 16384
-       (decimator: *not built*).
+     - Decimator bench (``tb/run_decimator.py``, built): the reset cases check that
+       the first strobed word for a constant input of ones is 16384, and a change of
+       speed holds valid low for a full history again. The planted fault
+       ``tests/faults/decimator_valid_early.patch`` (the half-history word strobed,
+       8256) makes the bench report failures.
    * - F1
      - function_typical: the comparator's decision raced its own delay lines, and a
        55 mV overdrive was decided the wrong way at one time step and not at another.

@@ -2,6 +2,7 @@
 # ==========================================================================
 # bench.py                Model bench: SNDR from block characterisation
 # ==========================================================================
+import dataclasses
 import os
 import resource
 import sys
@@ -88,6 +89,7 @@ def main():
                                               CHARACTERISATION_INPUT, INTEGRATOR_CYCLES)
     print_parameters(parameters, figures)
     print(f"characterisation_cpu_s = {child_seconds():.1f}")
+    np.savez(folder / "parameters.npz", **dataclasses.asdict(parameters))
 
     started = time.process_time()
     results = []

@@ -66,12 +66,14 @@ wrdata amplifier_dc.txt v(out)
 
 def gain_table(gate, out, vdd, share=0.9):
     """Output levels and the gain -d(out)/d(gate) there, over the part of the sweep
-    where the output lies within share of the supply about its middle."""
+    where the output lies within share of the supply about its middle and the gain is
+    above 1. At fast_hot in slow mode the trip point sits high, and the gain falls
+    below 1 well inside 95 % of the supply."""
     order = np.argsort(gate)
     gate, out = gate[order], out[order]
     slope = -np.gradient(out, gate)
     low, high = vdd * (1 - share) / 2, vdd * (1 + share) / 2
-    inside = (out > low) & (out < high)
+    inside = (out > low) & (out < high) & (slope > 1)
     if np.count_nonzero(inside) < 10:
         raise MeasureError("the amplifier output spans too little of the supply for a gain table")
     levels, gains = out[inside][::-1], slope[inside][::-1]
@@ -150,6 +152,8 @@ cwire_p2b p2b 0 20f
 .save v(p2) v(in) v(bit) v(dac)
 * Default tolerances: on a 2 mV staircase at typical, 320 kHz, they gave the same
 * decisions as Gear integration with reltol 1e-4, in a third of the time.
+* gmin 1e-15, as in the comparator and modulator benches.
+.option gmin=1e-15
 .tran {per / 400:.6g} {(cycles + 0.5) * per:.9g} 0 {per / 400:.6g}
 .control
 set num_threads=1
@@ -240,9 +244,8 @@ cwire_bit  bit  0 10f
 .ic v(out)={{vdd/2}}
 .save v(p2eb) v(out) v(dac) v(vin)
 .tran {per / 200:.6g} {(cycles + 0.25) * per:.9g} 0 {per / 200:.6g}
-* KLU and the default gmin (1e-12 S), as in the modulator bench; no noise
-* analysis runs here
-.option klu
+* KLU and gmin 1e-15, as in the modulator bench; no noise analysis runs here
+.option klu gmin=1e-15
 .control
 set num_threads=1
 run

@@ -219,3 +219,24 @@ def test_a_header_without_capacitor_parameters_fails(tmp_path):
     header.write_text(".param corner_factor=1\n")
     with pytest.raises(spice.MeasureError):
         spice.mim_area_parameters(header)
+
+
+# ---- Gain table from the amplifier's DC transfer ------------------------------------
+
+def test_gain_table_reads_a_known_slope_and_drops_gains_below_one():
+    import characterise
+    vdd = 0.9
+    gate = np.linspace(0.3, 0.8, 2001)
+    # an inverter of gain 40 at its trip point 0.64 V, clipped softly at the rails
+    out = vdd / 2 + 0.44 * np.tanh(-40 * (gate - 0.64) / 0.44)
+    levels, gains = characterise.gain_table(gate[::-1], out[::-1], vdd)
+    assert np.all(np.diff(levels) > 0)
+    assert np.max(gains) == pytest.approx(40, rel=0.01)
+    assert np.min(gains) > 1
+
+
+def test_gain_table_of_a_flat_output_fails():
+    import characterise
+    gate = np.linspace(0.3, 0.8, 201)
+    with pytest.raises(characterise.MeasureError):
+        characterise.gain_table(gate, np.full(gate.size, 0.85), 0.9)
