@@ -14,8 +14,8 @@ more (R10 to R12).
 ==========
 
 The findings, their fixes and the test or run that covers each are listed in the table
-below. A covering item marked *not built* does not exist yet and stands in
-``signoff/pending``.
+below. Every covering test and run exists; a figure that still misses its limit stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
