@@ -269,23 +269,30 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 
 .. figure:: plots/amplifier_gain.png
 
-   Amplifier DC gain over the output range at the three corners, schematic. The shaded
-   band is the output range VDD/2 ± 0.2 V.
+   Amplifier DC gain over the output range at the three corners, schematic
+   (``python3 benches/plots.py amp``, 2026-12-22). The shaded band is the output range
+   VDD/2 ± 0.2 V.
 
 .. figure:: plots/integrator_step.png
 
    Integrator output through cycles 28 to 33 at typical in fast mode, extracted core,
-   with the normal clock and with cycle 30 stretched to three half-periods a phase.
+   with the normal clock and with cycle 30 stretched to three half-periods a phase
+   (``python3 benches/plots.py step``, the step bench's deck, 2026-12-22). The spikes at
+   the phase edges are the switching transients of the open loop in the non-overlap
+   time; the output is read 20 ns before each edge.
 
 .. figure:: plots/density_transfer.png
 
    Ones over 256 cycles at five DC inputs in slow mode against the ideal count, extracted
-   core (agreement bench) and model with parameters from the same run.
+   core and model with parameters from the same run (``signoff sim
+   signoff/fagusdelta.toml agreement`` at each corner on the sources of the sign-off run,
+   2026-12-22, plotted by ``python3 benches/plots.py density LOG ...``).
 
 .. figure:: plots/model_spectrum.png
 
    Model output spectrum at −6 dBFS, both modes, at the corner of the lowest SNDR, from
-   the record with the lowest of the four.
+   the record with the lowest of the four (``python3 benches/plots.py spectrum``, model
+   bench runs at each corner, 2026-12-22).
 
 .. figure:: plots/integrator_layout.png
 
