@@ -55,7 +55,7 @@ the sky130A kit under `$PDK_ROOT`, and `signoff`):
 | Command | What it does |
 |---|---|
 | `make signoff` | The main job: every bench at every corner, mismatch samples and planted faults, judged by `signoff run signoff/fagusdelta.toml`. |
-| `make test` | The project's own tests (pytest): the bench measurements against signals with known answers, and the layout script. `.ci/run` calls it. |
+| `make test` | The project's own tests (pytest): the bench measurements, the model's SNDR and loop code, the flow's report reader and the results table against inputs with known answers, the decimator's reference and runner, and the layout script. `.ci/run` calls it. |
 
 Both install the pinned Python packages of `requirements.txt` first (`make deps`), and
 `make signoff` draws the integrator core first (`make layout`, which writes
