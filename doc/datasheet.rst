@@ -203,14 +203,27 @@ The drawn integrator core (``layout/integrator.py``) measures 99 um by 108 um
 =======
 
 Power is the mean current from vdd times vdd over the 288 cycles of the density run at
-a quarter of full scale, with the extracted core; the decimator and the level shifters'
-1.8 V side are excluded. The specification gives power at the typical corner (table in
-section 6). At fast_hot the same run gave 9.7 µW in slow mode
-(``signoff sim signoff/fagusdelta.toml modulator --corner fast_hot --at speed=0``,
-2026-12-22), where the one enabled leg and the fifteen disabled legs leak about ten times
-the typical current. The amplifier's crowbar current, printed by the amp bench on the
-schematic and held by no row, is about 0.19 µA (one leg) and 2.9 µA (sixteen legs) at
-typical.
+a quarter of full scale, on the extracted core; the decimator and the level shifters'
+1.8 V side are excluded. The figures below come from the sign-off run of commit a9d7fa2
+(``.ci/run``, 2026-12-22); the specification gives power at the typical corner only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 20 kHz
+     - 320 kHz
+   * - typical (limit 2 µW and 20 µW)
+     - 0.63 µW
+     - 7.1 µW
+   * - fast_hot
+     - 9.7 µW
+     - 62.6 µW
+
+At fast_hot the legs leak and conduct about ten times their typical current, and the
+fifteen disabled legs leak in slow mode. The amplifier's crowbar current, printed by the
+amp bench on the schematic and held by no row, is about 0.19 µA (one leg) and 2.9 µA
+(sixteen legs) at typical.
 
 8 Decimator
 ===========
@@ -313,11 +326,13 @@ decimator's testbench and flow run once. The integrator core has its own sign-of
 (``signoff/integrator.toml``: DRC in KLayout and Magic, LVS, extraction and the step error
 on the extracted core at every corner).
 
-Four planted faults are each applied to a copy of the project by the sign-off run: leg 1
-of the amplifier without its pull-up (amplifier gain row), a CF unit wired as CS in the
-layout (LVS), CH returned to the summing node in the schematic and the layout (model
-bench, whose characterisation then refuses the fitted CDS memory, so the SNDR rows fail
-unmeasured rather than moved), and the decimator's half-history word strobed as valid
-(decimator bench). ``make crossings`` runs the short benches at the skewed and mixed
+Four planted faults are applied to a copy of the project by the sign-off run. Three are
+caught: leg 1 of the amplifier without its pull-up (amplifier gain row), a CF unit wired as
+CS in the layout (LVS), and the decimator's half-history word strobed as valid (decimator
+bench). The fourth, CH returned to the summing node in the schematic and the layout, is
+not caught by its row sndr_fast and stands in ``signoff/pending``: the model bench refuses
+the fitted CDS memory and stops, and with that check relaxed on a copy the model reads
+56.6 dB against 56.8 dB, since a first-order loop's SNDR barely moves when CDS is lost,
+although the integrator offset becomes −44.6 mV. ``make crossings`` runs the short benches at the skewed and mixed
 corners outside the sign-off. What is open is listed in ``signoff/pending``, and each
 design failure met so far is in ``doc/design_notes.rst``.

@@ -666,3 +666,27 @@ in the characterisation run; it prints ``memory_fitted`` to say which.
 The model half of the agreement bench stopped on its first run because the block decks
 took ``speed`` from the header, which the agreement bench (slow mode, no speed row) does
 not set. Fix: each block deck writes its own speed line.
+
+10.4 The planted CH fault is not caught by the SNDR row
+-------------------------------------------------------
+
+``tests/faults/ch_to_sum.patch`` returns CH to the summing node, so CDS no longer stores
+the amplifier's error. In the sign-off run of a9d7fa2 the model bench's characterisation
+fitted a CDS memory of −0.0047, which the parameter check refuses, so the bench stopped and
+signoff did not count the row as failed. With the check relaxed on a copy, the model read
+56.6 dB at typical in fast mode (56.8 dB without the fault) and an integrator offset of
+−44.6 mV. A first-order loop's SNDR hardly depends on the integrator's leakage, so the
+fault stays listed in ``signoff/pending`` until it is aimed at a row that sees the offset
+or replaced by a slip that the model's figure shows.
+
+11 Sign-off run time
+====================
+
+The clean-clone ``.ci/run`` of a9d7fa2 with an empty HOME (2026-12-22), with the drawn
+core, the model, the decimator and its flow, took 71 minutes 18 seconds of wall time and
+487 CPU minutes on this 8-core machine (the ``times`` of its shell). Two scratch runs (one
+step bench and the plot runs) shared the machine during its first 15 minutes. The
+specification rows took 3493 s, the planted faults 101 s and the integrator core's own
+sign-off about 11 minutes. That is over the 40-minute aim; the slow-mode whole-circuit
+runs on the extracted core (modulator and agreement, 20 runs of about 12 CPU minutes each
+under full load) are the bulk, and their number is the lever.

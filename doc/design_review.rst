@@ -147,9 +147,10 @@ in ``signoff/pending``.
      - high
      - The largest step is chosen against a run four times finer by the density and by
        the integrator output at the decision edges.
-     - ``make stepcheck`` (built, run outside CI) and the recorded wall time of
-       ``.ci/run``. Open (listed): the step check missed its edge measure by one
-       edge (a mid-scale slip); .ci/run took 35 minutes and 233 to 249 CPU minutes here.
+     - ``make stepcheck`` (built, run outside CI; on the extracted core the same
+       density and edges within 0.29 mV) and the recorded wall time of ``.ci/run``
+       (``doc/design_notes.rst`` 11). Open: .ci/run took 71 minutes and 487 CPU minutes
+       with the drawn core, the model and the decimator, over the 40-minute aim.
    * - R10
      - settling at slow_cold: widening the legs cannot reach the time constant, because
        all sixteen gates load the input in both modes, and a larger CH makes it worse.
