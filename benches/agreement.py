@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# agreement.py            Whole circuit in slow mode against ideal density
+# agreement.py            Whole circuit against the behavioural model
 # ==========================================================================
-"""Runs the modulator deck in slow mode at the corner and DC input that signoff
-gives, on signoff's header and netlist, and prints the density error. Then the
-behavioural model, with parameters from block runs at the same corner and input,
-counts the same 256 cycles, and model_error is the distance between the two
-ones-densities."""
+"""Runs the modulator deck at the corner and DC input that signoff gives, on
+signoff's header and netlist, in slow mode unless SIGNOFF_SPEED is set, and prints
+the density error. The behavioural model, with the model bench's parameters from
+open-loop block runs at the same corner and mode, predicts the ones-density at the
+same input over the same 256 cycles, and model_error is the distance between the two."""
 
+import dataclasses
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -20,7 +23,6 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 
 MODEL_SEED = 1
-MODEL_CYCLES = 40
 
 
 def deck_text(header, netlist, speed, dc_input, steps=None):
@@ -52,33 +54,44 @@ def run_deck(folder, name, text):
     return done.stdout
 
 
+def speed_setting():
+    """SIGNOFF_SPEED where signoff sets it, otherwise slow mode."""
+    if os.environ.get("SIGNOFF_SPEED") is None:
+        return 0.0
+    return measure.environment_number("SIGNOFF_SPEED")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    output = run_deck(folder, "agreement",
-                      deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0,
-                                measure.environment_number("SIGNOFF_DC_INPUT")))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    speed = speed_setting()
+    dc_input = measure.environment_number("SIGNOFF_DC_INPUT")
+    output = run_deck(folder, "agreement", deck_text(header, netlist, speed, dc_input))
     power = re.search(r"(?m)^power_uw\s*=\s*(\S+)", output)
     time, (clock, bit) = measure.read_columns(folder / "modulator.txt", 2)
     high = measure.environment_number("SIGNOFF_VDD_LOGIC")
     density, ones = measure.ones_density(time, clock, bit, high)
+    print(f"speed = {speed:g}")
     print(f"ones = {ones}")
     print(f"density = {density:.6f}")
     print(f"power_uw = {power[1] if power else 'failed'}")
-    print(f"density_error = {measure.density_error(density, measure.environment_number('SIGNOFF_DC_INPUT')):.6f}")
+    print(f"density_error = {measure.density_error(density, dc_input):.6f}")
     measure.check_decisions(folder, time, clock, bit, high)
 
-    # ---- Model at the same corner and input ----
+    # ---- Model with the model bench's parameters ----
     import bench
     import loop
-    dc_input = measure.environment_number("SIGNOFF_DC_INPUT")
-    parameters, _ = bench.characterise_corner(
-        folder / "model", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-        measure.environment_number("SIGNOFF_VDD"), measure.environment_number("SIGNOFF_TEMP"),
-        0, dc_input, MODEL_CYCLES, need_memory=False)
+    before = bench.child_seconds()
+    parameters, figures = bench.characterise_corner(
+        folder / "model", header, netlist, measure.environment_number("SIGNOFF_VDD"),
+        measure.environment_number("SIGNOFF_TEMP"), speed)
+    np.savez(folder / "model" / "parameters.npz", **dataclasses.asdict(parameters))
     model_density = loop.ones_density(parameters, dc_input, MODEL_SEED)
-    print(f"model_integrator_offset_mv = {parameters.integrator_offset * 1e3:.3f}")
+    print(f"model_ones = {round(model_density * 256)}")
     print(f"model_density = {model_density:.6f}")
     print(f"model_error = {abs(model_density - density):.6f}")
+    print(f"characterisation_cpu_s = {bench.child_seconds() - before:.1f}")
+    bench.print_parameters(parameters, figures)
 
 
 if __name__ == "__main__":

@@ -17,17 +17,17 @@ vclk   clkdrive  0 pulse(0 {vdd} {per/4} 5n 5n {per/2-5n} {per})
 xrclk  clkdrive  clk      0 sky130_fd_pr__res_high_po_1p41 l=3
 xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clock_gen
 
-* The phases carry the gates of the integrator's switches as in the modulator
-xsin_n   bottom p1   vdd    0   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsin_p   bottom p1b  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsdac_n  bottom p2   0      0   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsdac_p  bottom p2b  0      vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xstop1_n top    p1e  vdd    0   sky130_fd_pr__nfet_01v8_lvt w=10 l=1    ad=2.9 as=2.9 pd=20.58 ps=20.58
-xstop1_p top    p1eb vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xstop2_n top    p2e  0      0   sky130_fd_pr__nfet_01v8_lvt w=10 l=1    ad=2.9 as=2.9 pd=20.58 ps=20.58
-xstop2_p top    p2eb 0      vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcbottom bottom 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xctop    top    0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* ---- Loads of the phases ------------------------------------------------------
+* The integrator hangs on the phase lines as in the modulator, with its boosters
+* and transmission gates, its reference and the DAC that the bit drives. Its
+* own input sits at a quarter of full scale; its output is left open, since the
+* comparator here decides the staircase on in.
+vspeed spdrive   0 {speed*vdd}
+xrspd  spdrive   speed    0 sky130_fd_pr__res_high_po_1p41 l=3
+vint   intdrive  0 {vdd/2*1.25}
+xrint  intdrive  vin_int  0 sky130_fd_pr__res_high_po_0p35 l=9
+xref   vinv speed vdd 0 vinv_ref
+xint   vin_int dac vinv out_int p1 p1b p2 p2b p1e p1eb p2e p2eb speed vdd 0 integrator
 cwire_p1   p1   0 20f
 cwire_p1b  p1b  0 20f
 cwire_p2   p2   0 20f
@@ -36,6 +36,9 @@ cwire_p1e  p1e  0 15f
 cwire_p1eb p1eb 0 15f
 cwire_p2e  p2e  0 15f
 cwire_p2eb p2eb 0 15f
+cwire_vinv vinv 0 10f
+cwire_out  out_int 0 10f
+cwire_dac  dac  0 10f
 
 * ---- Input through 10 kOhm ---------------------------------------------------
 * Each level is set in the middle of p1 and decided at the next fall of p2.
@@ -76,16 +79,15 @@ vin    drive     0 pwl(
 xrin   drive     in       0 sky130_fd_pr__res_high_po_0p35 l=9
 
 * ---- Comparator and its loads --------------------------------------------------
-xdut   in bit bitb p1 p1b p2 p2b vdd_cmp 0 comparator
+xdut   in bit bitb p1 p1b p2 p2b p1e p1eb p2e p2eb vdd_cmp 0 comparator
 xdac   bit dac vdd 0 dac
-xcs    dac 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xshbit bit bit_logic vdd vdd_logic 0 level_shifter
 xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 cwire_in  in  0 10f
 cwire_bit bit 0 10f
 
-.save v(p1) v(p1b) v(p2) v(p2b) v(bit) v(in) v(xdut.latch) v(xdut.latch_b)
-.save v(xdut.held) v(xdut.park) i(vcmp) v(period) v(vdd)
+.save v(p1) v(p1b) v(p2) v(p2b) v(bit) v(in) v(xdut.tracked) v(xdut.tracked_b)
+.save v(xdut.held) v(xdut.park) v(xdut.park_b) v(xdut.zero_gate) v(p2e) v(p2eb) i(vcmp) v(period) v(vdd)
 * The phase edges take a nanosecond or two and the clock generator fires them
 * tens of nanoseconds after a source breakpoint, when the step has grown again,
 * so the truncation error is held tighter than usual to resolve their spread.
@@ -109,10 +111,8 @@ run
 compose sizes values 50m 20m 10m 5m 3m 2m 1m
 let per  = v(period)[0]
 let half = v(vdd)[0]/2
+let supply = v(vdd)[0]
 let high = 0.9*v(vdd)[0]
-let swing = 0.8*v(vdd)[0]
-let apart = v(xdut.latch) - v(xdut.latch_b)
-let apart_b = -apart
 
 * ---- Decisions ---------------------------------------------------------------
 * Edges are read as differences from the decision edge or the end of p1,
@@ -125,7 +125,7 @@ let failed          = 0
 let delay_ns        = 0
 let bit_late_pct    = 0
 let spread_ns       = 0
-let regen_margin_ns = 1
+let take_margin_ns  = 1
 let hold_margin_ns  = 1
 let zero_margin_ns  = 1
 let nonoverlap_ns   = 1
@@ -148,6 +148,8 @@ while j lt 30
   meas tran d_p2b trig v(p2) val=$&half fall=1 td=$&edge targ v(p2b) val=$&half rise=1 td=$&edge
   meas tran d_p1  trig v(p2) val=$&half fall=1 td=$&edge targ v(p1)  val=$&half rise=1 td=$&edge
   meas tran d_p1b trig v(p2) val=$&half fall=1 td=$&edge targ v(p1b) val=$&half fall=1 td=$&edge
+  let d_take = 1
+  meas tran d_take trig v(p2) val=$&half fall=1 td=$&edge targ v(p2e) val=$&half fall=1 td=$&edge
 
   * decision read near the end of p1
   let bit_value = -1
@@ -187,26 +189,10 @@ while j lt 30
   end
   let previous = decided
 
-  * latch resolved to 80 % of the supply before p1 opens the hold
-  let at_edge = -1
-  let d_resolved = 1
-  if decided
-    meas tran at_edge find apart at=$&t_p2fall
-  else
-    meas tran at_edge find apart_b at=$&t_p2fall
-  end
-  if at_edge ge swing
-    let d_resolved = 0
-  else
-    if decided
-      meas tran d_resolved trig v(p2) val=$&half fall=1 td=$&edge targ apart val=$&swing rise=1 td=$&t_p2fall
-    else
-      meas tran d_resolved trig v(p2) val=$&half fall=1 td=$&edge targ apart_b val=$&swing rise=1 td=$&t_p2fall
-    end
-  end
-  let margin = d_p1 - d_resolved
-  if margin lt regen_margin_ns
-    let regen_margin_ns = margin
+  * decision taken at the fall of p2e before p1 opens the hold
+  let margin = d_p1b - d_take
+  if margin lt take_margin_ns
+    let take_margin_ns = margin
   end
 
   * end of p1
@@ -217,32 +203,39 @@ while j lt 30
   let d_p1b_end = 1
   let d_p2      = 1
   let d_p2b_end = 1
+  let d_p2eb    = 1
   let d_closed  = 1
   let d_park    = 1
+  let d_park_b  = 1
+  let d_zero    = 1
   meas tran d_p1b_end trig v(p1) val=$&half fall=1 td=$&edge targ v(p1b) val=$&half rise=1 td=$&edge
   meas tran d_p2      trig v(p1) val=$&half fall=1 td=$&edge targ v(p2)  val=$&half rise=1 td=$&edge
   meas tran d_p2b_end trig v(p1) val=$&half fall=1 td=$&edge targ v(p2b) val=$&half fall=1 td=$&edge
+  meas tran d_p2eb    trig v(p1) val=$&half fall=1 td=$&edge targ v(p2eb) val=$&half fall=1 td=$&edge
   meas tran d_park    trig v(p1) val=$&half fall=1 td=$&edge targ v(xdut.park) val=$&half fall=1 td=$&edge
+  meas tran d_park_b  trig v(p1) val=$&half fall=1 td=$&edge targ v(xdut.park_b) val=$&half rise=1 td=$&edge
   meas tran d_closed trig v(p1) val=$&half fall=1 td=$&edge targ v(p1b) val=$&high rise=1 td=$&edge
+  meas tran d_zero   trig v(p1) val=$&half fall=1 td=$&edge targ v(xdut.zero_gate) val=$&supply rise=1 td=$&edge
 
-  * hold switch open before the copy takes the latch again
-  let margin = d_p2b_end - d_closed
+  * hold switch open before the copy drives tracked again at the fall of p2eb
+  let margin = d_p2eb - d_closed
   if margin lt hold_margin_ns
     let hold_margin_ns = margin
   end
 
-  * auto-zero open before the far plates leave the rails
-  let opened = 0
-  if d_p1b_end gt 0
-    let opened = d_p1b_end
+  * auto-zero switch off (its pumped gate past vdd) before the far plates leave
+  * the rails; it follows p1e, so it is off before p1 falls
+  let released = d_park
+  if d_park_b lt d_park
+    let released = d_park_b
   end
-  let margin = d_park - opened
+  let margin = released - d_zero
   if margin lt zero_margin_ns
     let zero_margin_ns = margin
   end
 
   * spread of each edge pair and the non-overlap times
-  let times = vector(11)
+  let times = vector(15)
   let times[0] = d_p2b
   let times[1] = d_p1
   let times[2] = d_p1b
@@ -251,9 +244,13 @@ while j lt 30
   let times[5] = d_p2b_end
   let times[6] = d_closed
   let times[7] = d_park
-  let times[8] = d_resolved
+  let times[8] = d_take
   let times[9] = t_p2fall
   let times[10] = t_p1fall
+  let times[11] = d_zero
+  let times[12] = d_p1b
+  let times[13] = d_p2eb
+  let times[14] = d_park_b
   if vecmax(times) gt 0.1
     let failed = failed + 1
   end
@@ -287,13 +284,13 @@ let current_ua = -1e6*current
 
 * ---- Figures -----------------------------------------------------------------
 let delay_ns        = 1e9*delay_ns
-let regen_margin_ns = 1e9*regen_margin_ns
+let take_margin_ns  = 1e9*take_margin_ns
 let hold_margin_ns  = 1e9*hold_margin_ns
 let zero_margin_ns  = 1e9*zero_margin_ns
 let spread_ns       = 1e9*spread_ns
 let nonoverlap_ns   = 1e9*nonoverlap_ns
 let margins = vector(3)
-let margins[0] = regen_margin_ns
+let margins[0] = take_margin_ns
 let margins[1] = hold_margin_ns
 let margins[2] = zero_margin_ns
 let margin_ns = vecmin(margins)
@@ -303,7 +300,7 @@ if failed gt 0
 end
 let margin_ratio = margin_ns/spread_ns
 print errors errors_1mv failed delay_ns bit_late_pct
-print regen_margin_ns hold_margin_ns zero_margin_ns margin_ns
+print take_margin_ns hold_margin_ns zero_margin_ns margin_ns
 print spread_ns nonoverlap_ns margin_ratio current_ua
 .endc
 .end

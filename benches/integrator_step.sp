@@ -20,6 +20,7 @@ fagusdelta integrator_step bench
 .include ../cells/comparator.spice
 .include ../cells/dac.spice
 .include ../cells/level_shifter.spice
+.include ../cells/speed_latch.spice
 .param speed=1
 .param per={speed > 0.5 ? 3.125u : 50u}
 .param level=0.45 stretched=0 first=30 stretch=3

@@ -24,6 +24,10 @@ vp1    p1    0 {phase1*vdd}
 vp1b   p1b   0 {(1-phase1)*vdd}
 vp2    p2    0 {phase2*vdd}
 vp2b   p2b   0 {(1-phase2)*vdd}
+vp1e   p1e   0 {phase1*vdd}
+vp1eb  p1eb  0 {(1-phase1)*vdd}
+vp2e   p2e   0 {phase2*vdd}
+vp2eb  p2eb  0 {(1-phase2)*vdd}
 vb1    p1e_boost 0 {phase1*boost}
 vb2    p2e_boost 0 {phase2*boost}
 
@@ -42,7 +46,7 @@ vprobe  y    x dc 0 ac {vac}
 iprobe  0    x dc 0 ac {iac}
 
 * comparator on the output, with its own phases, and the wire between them
-xcmp    y bit_unused bitb_unused p1 p1b p2 p2b vdd 0 comparator
+xcmp    y bit_unused bitb_unused p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 comparator
 cwire_out y 0 10f
 
 * Wiring of the drawn core, which these schematic subcircuits lack, lumped from

@@ -198,6 +198,91 @@ def settled_cycles(times, samples, tolerance, spare=5):
     return int(math.ceil(times[first] / period - 1e-9))
 
 
+
+def cycle_bits(time, clock, bit, high):
+    """Bit read at every falling clock edge, as ones_density reads it. Returns the read
+    times and the bits (0 or 1); an undecided read fails."""
+    reads = crossings(time, clock, high / 2, "fall")
+    if reads.size < 2:
+        raise MeasureError(f"{reads.size} falling clock edges")
+    levels = np.interp(reads, time, bit)
+    undecided = np.abs(levels - high / 2) < 0.3 * high
+    if np.any(undecided):
+        raise MeasureError(f"the bit is undecided at {int(undecided.sum())} of {reads.size} reads")
+    return reads, (levels > high / 2).astype(int)
+
+
+def recovery_cycles(bits, start, stop, ideal, window, tolerance=0.02, spare=8):
+    """Reads from start until the ones-density over the window of reads ending at each
+    read stays within tolerance of ideal, up to the read before stop. 0 when no window
+    from start on is outside. The windows from start on must have window reads of
+    history, and the loop must stay within tolerance for the last spare windows, of
+    which the last holds reads after start only."""
+    bits = np.asarray(bits, dtype=float)
+    if not 0 <= start - window + 1 or stop > bits.size:
+        raise MeasureError(f"reads {start} to {stop} with a window of {window} do not fit "
+                           f"in {bits.size} reads")
+    if stop - start < window + spare:
+        raise MeasureError(f"{stop - start} reads after the change, {window + spare} needed")
+    totals = np.concatenate(([0.0], np.cumsum(bits)))
+    ends = np.arange(start, stop)
+    density = (totals[ends + 1] - totals[ends + 1 - window]) / window
+    outside = np.nonzero(np.abs(density - ideal) > tolerance)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] >= ends.size - spare:
+        raise MeasureError(f"the density over {window} reads is still {density[-1]:.4f} "
+                           f"against {ideal:.4f} at the end")
+    return int(outside[-1]) + 1
+
+
+def value_range(times, values, start, stop):
+    """Lowest and highest of values at times from start to stop."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    chosen = values[(times >= start) & (times < stop)]
+    if chosen.size < 2:
+        raise MeasureError(f"{chosen.size} samples between {start:g} s and {stop:g} s")
+    return float(chosen.min()), float(chosen.max())
+
+
+def latch_delays(time, pin, latched, phase, vdd):
+    """For every change of pin, the time from the first rise of phase after it to the
+    matching change of latched. From the second rise of phase on, where latched must
+    have taken the pin's level, every change of latched must follow a change of pin in
+    the same direction, at the first rise of phase after it. Returns (pin time, edge,
+    delay) for each change."""
+    level = vdd / 2
+    clocks = crossings(time, phase, level, "rise")
+    if clocks.size < 2:
+        raise MeasureError(f"{clocks.size} rises of the phase")
+    settled = clocks[1]
+    if (np.interp(settled, time, latched) > level) != (np.interp(settled, time, pin) > level):
+        raise MeasureError("the latched speed differs from the pin at the second phase rise")
+    pin_edges = sorted([(float(t), "rise") for t in crossings(time, pin, level, "rise")]
+                       + [(float(t), "fall") for t in crossings(time, pin, level, "fall")])
+    latched_edges = sorted([(float(t), "rise") for t in crossings(time, latched, level, "rise") if t > settled]
+                           + [(float(t), "fall") for t in crossings(time, latched, level, "fall") if t > settled])
+    if not pin_edges:
+        raise MeasureError("the pin never changes")
+    if pin_edges[0][0] <= settled:
+        raise MeasureError("the pin changes before the second phase rise")
+    if len(latched_edges) != len(pin_edges):
+        raise MeasureError(f"the pin changes {len(pin_edges)} times and the latched speed "
+                           f"{len(latched_edges)} times")
+    delays = []
+    for (pin_time, edge), (latched_time, latched_edge) in zip(pin_edges, latched_edges):
+        following = clocks[clocks > pin_time]
+        if latched_edge != edge or following.size == 0 or latched_time < following[0]:
+            raise MeasureError(f"the latched speed changes ({latched_edge}) at {latched_time:g} s, "
+                               f"not after the first phase rise that follows the pin's {edge} "
+                               f"at {pin_time:g} s")
+        if following.size > 1 and latched_time > following[1]:
+            raise MeasureError(f"the latched speed changes at {latched_time:g} s, a cycle late "
+                               f"for the pin's {edge} at {pin_time:g} s")
+        delays.append((pin_time, edge, latched_time - following[0]))
+    return delays
+
+
 def loop_gain(voltage_ratio, current_ratio):
     """Middlebrook's loop gain from the voltage and the current injection ratios."""
     tv, ti = np.asarray(voltage_ratio), np.asarray(current_ratio)
@@ -239,19 +324,25 @@ def step_error(before, settled, sampled):
 
 # ---- Bench posts ---------------------------------------------------------------
 
-def check_decisions(folder, clock_time, clock, bit, high):
-    """Fails the run on any bit decided against an overdrive above 5 mV, and on any
-    bit that does not hold until the DAC has used it."""
+def decision_faults(folder, clock_time, clock, bit, high):
+    """The wrong decisions, the number judged and the unheld bits of the run whose
+    decisions.txt lies in folder."""
     time, (phase, comparator_input) = read_columns(folder / "decisions.txt", 2)
     vdd = environment_number("SIGNOFF_VDD")
     clock = np.interp(time, clock_time, clock)
     bit = np.interp(time, clock_time, bit)
     wrong, checked = wrong_decisions(time, phase, comparator_input, clock, bit, vdd, high)
+    return wrong, checked, unheld_bits(time, phase, clock, bit, vdd, high)
+
+
+def check_decisions(folder, clock_time, clock, bit, high):
+    """Fails the run on any bit decided against an overdrive above 5 mV, and on any
+    bit that does not hold until the DAC has used it."""
+    wrong, checked, unheld = decision_faults(folder, clock_time, clock, bit, high)
     print(f"decisions_checked = {checked}")
     if wrong:
         listed = ", ".join(f"read {index} at {overdrive * 1e3:+.1f} mV" for index, overdrive in wrong[:10])
         raise MeasureError(f"{len(wrong)} bits disagree with their comparator input: {listed}")
-    unheld = unheld_bits(time, phase, clock, bit, vdd, high)
     if unheld:
         raise MeasureError(f"{len(unheld)} bits change before the end of the p2 that uses them: "
                            f"reads {', '.join(str(index) for index in unheld[:10])}")
@@ -291,7 +382,50 @@ def post_loop(folder):
     print(f"vinv_phase_margin_deg = {margins['vinv']:.3f}")
 
 
-POSTS = {"modulator": post_modulator, "vinv_startup": post_vinv_startup, "loop": post_loop}
+SPEEDCHANGE_WINDOW = 64
+SPEEDCHANGE_SPAN = 32
+
+
+def post_speedchange(folder):
+    """The pin is judged at the change of speed.txt's first vector, the latched speed at
+    its second and p1e at its third."""
+    vdd = environment_number("SIGNOFF_VDD")
+    high = environment_number("SIGNOFF_VDD_LOGIC")
+    ideal = (1 + environment_number("SIGNOFF_DC_INPUT")) / 2
+    speed_time, (pin, latched, phase) = read_columns(folder / "speed.txt", 3)
+    delays = latch_delays(speed_time, pin, latched, phase, vdd)
+    time, (clock, bit) = read_columns(folder / "modulator.txt", 2)
+    reads, bits = cycle_bits(time, clock, bit, high)
+    decision_time, (p2eb, out) = read_columns(folder / "decisions.txt", 2)
+    decisions = decision_times(decision_time, p2eb, vdd)
+    values = np.interp(decisions, decision_time, out)
+    period = float(np.median(np.diff(reads)))
+    print(f"window_cycles = {SPEEDCHANGE_WINDOW}")
+    changes = [pin_time for pin_time, _, _ in delays] + [float(reads[-1]) + period]
+    for number, (pin_time, edge, delay) in enumerate(delays):
+        name = f"{'raise' if edge == 'rise' else 'lower'}{number + 1}"
+        start = int(np.searchsorted(reads, pin_time))
+        stop = int(np.searchsorted(reads, changes[number + 1]))
+        cycles = recovery_cycles(bits, start, stop, ideal, SPEEDCHANGE_WINDOW)
+        before = value_range(decisions, values, pin_time - SPEEDCHANGE_SPAN * period, pin_time)
+        after = value_range(decisions, values, pin_time, pin_time + SPEEDCHANGE_SPAN * period)
+        window_density = bits[start - SPEEDCHANGE_WINDOW:start].mean()
+        settled_density = bits[stop - SPEEDCHANGE_WINDOW:stop].mean()
+        print(f"{name}_at_us = {pin_time * 1e6:.3f}")
+        print(f"{name}_latch_after_p1e_ns = {delay * 1e9:.3f}")
+        print(f"{name}_density_before = {window_density:.6f}")
+        print(f"{name}_density_after = {settled_density:.6f}")
+        print(f"{name}_recovery_cycles = {cycles}")
+        print(f"{name}_out_low_before_mv = {before[0] * 1e3:.2f}")
+        print(f"{name}_out_high_before_mv = {before[1] * 1e3:.2f}")
+        print(f"{name}_out_low_after_mv = {after[0] * 1e3:.2f}")
+        print(f"{name}_out_high_after_mv = {after[1] * 1e3:.2f}")
+        print(f"{name}_out_range_growth_mv = {((after[1] - after[0]) - (before[1] - before[0])) * 1e3:.2f}")
+    check_decisions(folder, time, clock, bit, high)
+
+
+POSTS = {"modulator": post_modulator, "vinv_startup": post_vinv_startup, "loop": post_loop,
+         "speedchange": post_speedchange}
 
 
 def run_command(main):

@@ -4,7 +4,9 @@ fagusdelta modulator bench
 * ==========================================================================
 .include ../cells/modulator.spice
 .param speed=1 dc_input=0.25
-.param steps=200
+* largest step a fiftieth of the period: at typical and slow_cold, a quarter of full
+* scale, both modes, no bit was decided against its input at this step (make stepcheck)
+.param steps=50
 .param per={speed > 0.5 ? 3.125u : 50u}
 
 * ---- Supplies ----------------------------------------------------------------

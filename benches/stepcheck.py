@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# stepcheck.py            Whole circuit at two largest time steps
+# stepcheck.py            Whole circuit at the sign-off step and finer
 # ==========================================================================
-"""Runs the modulator deck at the sign-off step and at a step four times finer, at
-the corner, speed and DC input that signoff gives, and prints how far the two runs
-differ in ones-density over the 256 counted cycles and in the integrator output at
-the decision edges of the first 64 cycles."""
+"""Runs the modulator deck at the sign-off step, at half of it and at a quarter of it,
+at the corner, speed and DC input that signoff gives. Prints how far the sign-off and
+the quarter-step runs differ in ones-density over the 256 counted cycles and in the
+integrator output at the decision edges of the first 64 cycles, and every run's wrong
+and unheld decisions."""
 
 import os
 import re
@@ -18,11 +19,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from agreement import deck_text, run_deck  # noqa: E402
 
-FINER = 4
+FINER = (1, 2, 4)
 
 
 def signoff_steps():
-    """Time steps a clock period in the modulator deck as signoff runs it."""
+    """Time steps a clock period in the modulator deck as signoff runs it, or the
+    trial value that SIGNOFF_STEPS gives."""
+    if "SIGNOFF_STEPS" in os.environ:
+        steps = measure.environment_number("SIGNOFF_STEPS")
+        if steps < 10 or steps != int(steps):
+            raise measure.MeasureError(f"SIGNOFF_STEPS = {steps} is not a whole number of steps a period")
+        return int(steps)
     found = re.findall(r"(?m)^\.param steps=(\d+)$", (ROOT / "benches" / "modulator.sp").read_text())
     if len(found) != 1:
         raise measure.MeasureError("the modulator deck has no single steps line")
@@ -32,12 +39,15 @@ def signoff_steps():
 def run(folder, steps, speed, dc_input):
     run_deck(folder, "stepcheck", deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                             speed, dc_input, steps))
+    vdd = measure.environment_number("SIGNOFF_VDD")
+    high = measure.environment_number("SIGNOFF_VDD_LOGIC")
     time, (clock, bit) = measure.read_columns(folder / "modulator.txt", 2)
-    density, _ = measure.ones_density(time, clock, bit, measure.environment_number("SIGNOFF_VDD_LOGIC"))
+    density, _ = measure.ones_density(time, clock, bit, high)
     decision_time, (phase, comparator_input) = measure.read_columns(folder / "decisions.txt", 2)
-    edges = measure.decision_inputs(decision_time, phase, comparator_input,
-                                    measure.environment_number("SIGNOFF_VDD"))
-    return density, edges, time.size / 288
+    edges = measure.decision_inputs(decision_time, phase, comparator_input, vdd)
+    wrong, _, unheld = measure.decision_faults(folder, time, clock, bit, high)
+    return {"density": density, "edges": edges, "points": time.size / 288,
+            "wrong": len(wrong), "unheld": len(unheld)}
 
 
 def main():
@@ -45,15 +55,17 @@ def main():
     speed = measure.environment_number("SIGNOFF_SPEED")
     dc_input = measure.environment_number("SIGNOFF_DC_INPUT")
     steps = signoff_steps()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        coarse, fine = pool.map(lambda count: run(folder / f"steps{count}", count, speed, dc_input),
-                                (steps, FINER * steps))
-    print(f"points_per_cycle_coarse = {coarse[2]:.1f}")
-    print(f"points_per_cycle_fine = {fine[2]:.1f}")
-    print(f"density_coarse = {coarse[0]:.6f}")
-    print(f"density_fine = {fine[0]:.6f}")
-    print(f"density_difference = {abs(coarse[0] - fine[0]):.6f}")
-    print(f"edge_difference_mv = {1e3 * measure.step_agreement(coarse[1], fine[1]):.4f}")
+    with ThreadPoolExecutor(max_workers=len(FINER)) as pool:
+        runs = dict(zip(FINER, pool.map(lambda factor: run(folder / f"steps{factor * steps}", factor * steps,
+                                                           speed, dc_input), FINER)))
+    for factor, result in runs.items():
+        print(f"points_per_cycle_{factor * steps} = {result['points']:.1f}")
+        print(f"density_{factor * steps} = {result['density']:.6f}")
+        print(f"wrong_decisions_{factor * steps} = {result['wrong']}")
+        print(f"unheld_bits_{factor * steps} = {result['unheld']}")
+    coarse, fine = runs[FINER[0]], runs[FINER[-1]]
+    print(f"density_difference = {abs(coarse['density'] - fine['density']):.6f}")
+    print(f"edge_difference_mv = {1e3 * measure.step_agreement(coarse['edges'], fine['edges']):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,109 +1,140 @@
 * ==========================================================================
-* comparator.spice        Auto-zeroed preamplified latch comparator
+* comparator.spice        Auto-zeroed preamplified comparator with a charge hold
 * ==========================================================================
 
-.subckt comparator in bit bitb p1 p1b p2 p2b vdd vss
+* ---- Boosted gate ------------------------------------------------------------
+.subckt comparator_booster on onb boost vdd vss
+* Output at 1.7 vdd while on is high and at vss otherwise, pumped from vdd as
+* in the integrator's booster.
+xinvn  phaseb on     vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+xinvp  phaseb on     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26  $ L 0.5 against leakage at fast_hot
+
+* The plate rises only after the output pfet is on and falls on onb, one
+* stage ahead of on, so the pump node drops before the pull-down turns on.
+xnorna lift   phaseb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as the integrator's booster
+xnornb lift   onb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as xnorna
+xnorpa norm   onb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5  ad=0.487 as=0.487 pd=3.7  ps=3.7   $ series pair, twice the width
+xnorpb lift   phaseb norm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5  ad=0.487 as=0.487 pd=3.7  ps=3.7   $ as xnorpa
+xcpump pump   lift   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                   $ 25 fF against about 5 fF of load
+* Standard threshold: an lvt recharge pfet leaks the boosted node down at fast_hot
+xchg   pump   boost  vdd   pump  sky130_fd_pr__pfet_01v8     w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ recharges pump in the low half
+xoutp  boost  phaseb pump  pump  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ L 1 against leakage from pump
+xoutn  boost  phaseb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ L 0.5 against leakage from boost
+* Estimated wire load until the block is drawn
+cwire_lift   lift   vss 1f
+cwire_boost  boost  vss 1f
+.ends comparator_booster
+
+.subckt comparator in bit bitb p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss
 
 * ---- Far-plate phases ----
-* park puts the far plates on the rails from the rise of p1 to the rise of p2.
-* Then join shorts them together, which leaves pre_in where it is, and only
-* after that does join_d connect them to in. Each gate signal waits for the
-* one before it, so the rails always let go before the far plates join, and
-* the far plates leave the rails a whole non-overlap time after the auto-zero
-* switch has opened.
-xpark_na   park      p2        vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xpark_nb   park      join_f    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xpark_pa   park_m    p2        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ L 0.5 against leakage at fast_hot
-xpark_pb   park      join_f    park_m    vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as park_pa
-xpark_bn   park_b    park      vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xpark_bp   park_b    park      vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
-xpark_dn   park_d    park_b    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xpark_dp   park_d    park_b    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
-xjoin_na   join      p1        vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xjoin_nb   join      park_d    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xjoin_pa   join_m    p1        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ L 0.5 against leakage at fast_hot
-xjoin_pb   join      park_d    join_m    vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as join_pa
-xjoin_bn   join_b    join      vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xjoin_bp   join_b    join      vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
-xjoin_dn   join_d    join_b    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xjoin_dp   join_d    join_b    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
-xjoin_en   join_e    join_d    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xjoin_ep   join_e    join_d    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
-xjoin_fn   join_f    join_e    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xjoin_fp   join_f    join_e    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
+* Each far-plate gate follows one phase line, and no state is held through a
+* non-overlap gap. A NOR pair that held park and join across the gaps flipped
+* within one time step after the fall of p2 in a whole-modulator run, so the
+* far plates went to the rails while pre_in floated and the bit was turned.
+* The rails take the far plates with p1 and let go after a buffered fall of
+* p1, an early-to-late delay after p1e has opened the auto-zero switch. The
+* short follows p2e and the input pair p2, so the rails let go a non-overlap
+* time before the short, and the short closes before the input pair.
+xpark_bn   park_b    p1        vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xpark_bp   park_b    p1        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
+xpark_n    park      park_b    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xpark_p    park      park_b    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
+xshort_on  p2e       p2eb      short_gate vdd      vss       comparator_booster
 * Estimated wire load until the block is drawn
 cwire_park      park      vss   1f
 cwire_park_b    park_b    vss   1f
-cwire_join      join      vss   1f
-cwire_join_b    join_b    vss   1f
-cwire_join_d    join_d    vss   1f
-cwire_join_e    join_e    vss   1f
 
 * ---- Half-supply sampling pair ----
-* With park the pair holds vdd and vss on its far plates; with join both far
-* plates move to in, so pre_in moves by (in - vdd/2) scaled by the pair's share.
+* In p1 the pair holds vdd and vss on its far plates; in p2 both far plates
+* move to in, so pre_in moves by (in - vdd/2) scaled by the pair's share.
 xrail_high far_high  park_b    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42  $ long, leaks 2.5 nA at fs 70 C
 xrail_low  far_low   park      vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ full drive from the rail
-xcap_high  pre_in    far_high                      sky130_fd_pr__cap_mim_m3_1   w=2.1   l=2.1                                         $ 10 fF, kTC noise 0.5 mV
-xcap_low   pre_in    far_low                       sky130_fd_pr__cap_mim_m3_1   w=2.1   l=2.1                                         $ matched to cap_high
+xcap_high  pre_in    far_high                      sky130_fd_pr__cap_mim_m3_1   w=3.8   l=3.8                                         $ 30 fF, 0.88 of the input reaches pre_in
+xcap_low   pre_in    far_low                       sky130_fd_pr__cap_mim_m3_1   w=3.8   l=3.8                                         $ matched to cap_high
 * Estimated wire and bottom-plate load until the block is drawn
 cwire_far_high  far_high  vss   2f
 cwire_far_low   far_low   vss   2f
 cwire_in        in        vss   2f
 
 * ---- Input switches ----
-* The short pair shares the rail charge of the far plates before the input
-* pair closes, so the input pair only moves them by (in - vdd/2). Near
-* mid-supply at slow_cold the sharing is slow, and pre_in still rises by tens
-* of mV for a few hundred ns; the preamplifier must forget that within p2.
-* Only far_low reaches in: an off lvt pfet whose source sits at vdd leaks
-* 0.2 uA at fs 70 C.
-xshort_n   far_high  join      far_low   vss       sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  $ wide, since sharing is slowest near mid-supply
-xshort_p   far_high  join_b    far_low   vdd       sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.5   ad=0.87   as=0.87   pd=6.58  ps=6.58  $ L 0.5 cuts its p1 leak 10x
-xin_n      far_low   join_d    in        vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twice the width of the first cut, as in_p
-xin_p      far_low   join_e    in        vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ as in_n
+* The short shares the rail charge of the far plates before the input pair
+* closes, so the input pair only moves them by (in - vdd/2). Its gate is
+* pumped: near mid-supply an lvt pair finished too late at slow_cold and
+* kicked pre_in by 50 mV, and its pfet leaked 0.1 uA from far_high in p1 at
+* fs 70 C, which moved the threshold by 2 mV. Only far_low reaches in, since
+* an off pfet from far_high would leak the same way.
+xshort     far_high  short_gate far_low  vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ kOhms with its gate pumped
+xin_n      far_low   p2        in        vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twice the width of the first cut, as in_p
+xin_p      far_low   p2b       in        vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ as in_n
 
 * ---- Preamplifier ----
 xpre_n     pre_out   pre_in    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.6   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.6 forgets the far-plate kick within p2 at slow_cold
 xpre_p     pre_out   pre_in    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.6   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ trip near mid-supply
-* The half-size dummies, shorted on pre_in and clocked the other way, take back
-* the channel charge and gate feedthrough of the switch when it opens.
-xzero_n    pre_in    p1        pre_out   vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ settles pre_in in p1 at slow_cold
-xzero_p    pre_in    p1b       pre_out   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.26  l=0.75  ad=0.365  as=0.365  pd=3.1   ps=3.1   $ holds pre_in 25 us at fs 70 C, settles at slow_cold
-xzero_dn   pre_in    p1b       pre_in    vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ half of zero_n
-xzero_dp   pre_in    p1        pre_in    vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.63  l=0.75  ad=0.183  as=0.183  pd=1.84  ps=1.84  $ half of zero_p
+* The auto-zero switch is a lone pfet whose gate is pumped to 1.7 vdd outside
+* p1e, so it is off by more than 0.5 V whichever way pre_out swings. An lvt
+* pfet at vdd leaks 40 nA/um at fs 70 C, and a leaking switch re-zeroes pre_in
+* within a 25 us phase. An nfet at vss would leak 40 pA/um at ff and sf 70 C.
+* The half-size dummy, shorted on pre_in, is pumped the other way and takes
+* back the channel charge and gate feedthrough of the switch.
+xzero_on   p1eb      p1e       zero_gate vdd       vss       comparator_booster
+xzero_off  p1e       p1eb      dummy_gate vdd      vss       comparator_booster
+xzero_p    pre_in    zero_gate pre_out   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ settles pre_in in p1 at slow_cold
+xzero_dp   pre_in    dummy_gate pre_in   vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=0.35  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ half of zero_p
 * Estimated wire load until the block is drawn
 cwire_pre_out   pre_out   vss   1f
 
-* ---- Regenerative latch ----
-* In p2 a clocked copy of the preamplifier drives latch and the feedback
-* inverter is off, so latch tracks the amplified input and pre_out sees gates
-* only. The fall of p2 turns the copy off and the feedback on together.
-xgain_ne   gain_n    p2        vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ wide, keeps the trip of the copy
-xgain_n    latch     pre_out   gain_n    vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.6   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ copy of pre_n
-xgain_p    latch     pre_out   gain_p    vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.6   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ copy of pre_p
-xgain_pe   gain_p    p2b       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ wide, L 0.5 against leakage in p1
-xfwd_n     latch_b   latch     vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 limits crowbar while latch tracks
-xfwd_p     latch_b   latch     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ trip near mid-supply
-xback_n    latch     latch_b   back_n    vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xback_ne   back_n    p2b       vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xback_p    latch     latch_b   back_p    vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ balances back_n
-xback_pe   back_p    p2        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ L 0.5 against leakage in p2
+* ---- Gain ----
+* While p2e is high a clocked copy of the preamplifier drives tracked, and an
+* inverter follows it, so tracked_b swings rail to rail for a millivolt at in.
+* Nothing here regenerates: a latch that closed its feedback at the fall of
+* p2 turned decided bits in whole-modulator runs whenever one time step took
+* the clock edges of the gap together with the auto-zero swing of pre_out. The
+* copy's enables sit next to tracked, so that swing reaches only the copy's
+* inner nodes, and tracked is held at vss through p1 so that no inverter sits
+* at mid-supply for a phase.
+xgain_n    gain_n    pre_out   vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.6   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ copy of pre_n
+xgain_ne   tracked   p2e       gain_n    vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ wide, keeps the trip of the copy
+xgain_pe   tracked   p2eb      gain_p    vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ wide, L 0.5 against leakage in p1
+xgain_p    gain_p    pre_out   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.6   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ copy of pre_p
+xreset     tracked   p1        vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum, p1 only
+xfwd_n     tracked_b tracked   vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 limits crowbar while tracked tracks
+xfwd_p     tracked_b tracked   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ trip near mid-supply
 * Estimated wire load until the block is drawn
-cwire_latch     latch     vss   1f
-cwire_latch_b   latch_b   vss   1f
+cwire_tracked   tracked   vss   1f
+cwire_tracked_b tracked_b vss   1f
+
+* ---- Take ----
+* The decision is taken as charge on taken at the fall of p2e, the edge that
+* stops the copy, so from then on it lies in no loop and no time step can
+* turn it. While the switches are open the keeper drives take_mid to the level
+* of taken, so the inner switch carries no leakage through p1.
+xhbuf_n    hold_in   tracked_b vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ keeps the switch charge off tracked_b
+xhbuf_p    hold_in   tracked_b vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as hbuf_n, L 0.5 against leakage
+xtouter_n  take_mid  p2e       hold_in   vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xtouter_p  take_mid  p2eb      hold_in   vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
+xtinner_n  taken     p2e       take_mid  vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xtinner_p  taken     p2eb      take_mid  vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as touter_p
+xtake_c    taken     vss                           sky130_fd_pr__cap_mim_m3_1   w=2.25  l=2.25                                        $ 10 fF
+xtbuf_n    taken_b   taken     vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives the hold's 20 fF in p1
+xtbuf_p    taken_b   taken     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.68  l=0.5   ad=0.487  as=0.487  pd=3.7   ps=3.7   $ as tbuf_n, L 0.5 against leakage
+xtkeep_pa  tkeep_p   taken_b   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, off while taking
+xtkeep_pb  take_mid  p2e       tkeep_p   vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as tkeep_pa
+xtkeep_nb  take_mid  p2eb      tkeep_n   vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as tkeep_pa
+xtkeep_na  tkeep_n   taken_b   vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as tkeep_pa
+* Estimated wire load until the block is drawn
+cwire_hold_in   hold_in   vss   1f
+cwire_take_mid  take_mid  vss   1f
+cwire_taken     taken     vss   1f
+cwire_taken_b   taken_b   vss   1f
 
 * ---- Hold ----
-* The decision is kept as charge on held rather than in a second bistable:
-* in whole-circuit runs a static set-reset latch here flipped within the one
-* time step in which the regenerative latch crossed over in mid-p2, with its
-* set and reset inputs high on both sides of the step. Outside p1 the keeper
-* drives mid to the level of held, so the open switch between them carries no
-* leakage, and no loop through held is closed in any phase.
-xhbuf_n    hold_in   latch     vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ keeps held's charge off the latch
-xhbuf_p    hold_in   latch     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.68  l=0.5   ad=0.487  as=0.487  pd=3.7   ps=3.7   $ as hbuf_n, L 0.5 against leakage
-xpass_n    mid       p1        hold_in   vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
-xpass_p    mid       p1b       hold_in   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
+* p1 passes taken onto held, which drives the bit, so the bit changes only
+* while the DAC is off the integrator. Outside p1 the keeper drives mid to the
+* level of held, so the open switch between them carries no leakage, and no
+* loop through held is closed in any phase.
+xpass_n    mid       p1        taken_b   vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
+xpass_p    mid       p1b       taken_b   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
 xhold_n    held      p1        mid       vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
 xhold_p    held      p1b       mid       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
 xhold_c    held      vss                           sky130_fd_pr__cap_mim_m3_1   w=3.2   l=3.2                                         $ 20 fF
@@ -118,7 +149,6 @@ xbitb_p    bitb      bit       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  
 * Estimated wire load until the block is drawn
 cwire_held      held      vss   1f
 cwire_mid       mid       vss   1f
-cwire_hold_in   hold_in   vss   1f
 cwire_bit       bit       vss   2f
 cwire_bitb      bitb      vss   2f
 

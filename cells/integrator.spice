@@ -60,8 +60,10 @@ xnornb lift   onb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.
 xnorpa norm   onb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5  ad=0.487 as=0.487 pd=3.7  ps=3.7
 xnorpb lift   phaseb norm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5  ad=0.487 as=0.487 pd=3.7  ps=3.7
 
-* 50 fF pump capacitor, metal 3 plate on the driven side
-xcpump pump   lift   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 100 fF pump capacitor, metal 3 plate on the driven side. 50 fF lifted the
+* pump node to only 1.18 V at fs, 0.8 V, 70 C against its 25 fF of wiring, too
+* little for the Vinv-node switches at a Vinv of 0.58 V in fast mode.
+xcpump pump   lift   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * Recharge pfet, gated by the output, so it conducts only while the output
 * is low. Standard threshold: an lvt device here leaks the boosted node

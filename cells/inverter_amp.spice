@@ -7,26 +7,29 @@
 
 * ---- One leg ----------------------------------------------------------------
 .subckt inverter_leg in out on onb vdd vss
-* L 0.8 for speed, since gm per unit of gate capacitance goes as 1/L^2 in
-* weak inversion. W/L is 1.5 times that of the L 1 leg at about the same gate
-* area. Every device is written finger by finger as drawn (layout/integrator.py):
-* a 5.4 um pfet as one device falls in another model bin than three 1.8 um
-* fingers, and the self-biased leg's trip point moves by 50 mV at fast_hot.
+* The nfet is at L 0.8 for speed, since gm per unit of gate capacitance goes
+* as 1/L^2 in weak inversion. The pfet is at L 1: at 0.8 V and 70 C the output
+* range ends 0.2 V below vdd, where an L 0.8 pull-up's output conductance set
+* the gain to 25.5 dB at fs. Every device is written finger by finger as drawn
+* (layout/integrator.py): a 5.4 um pfet as one device falls in another model
+* bin than three 1.8 um fingers, and the self-biased leg's trip point moves by
+* 50 mV at fast_hot.
 xmn  out  in   ns   vss  sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.8 ad=0.261 as=0.261 pd=2.38 ps=2.38
-* pull-up 5.4/0.8 in three fingers
-xmp1  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xmp2  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xmp3  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* source switches, 1 % of the leg's drop at fast_hot. Standard-threshold or
-* longer switches, which leak less in the disabled legs, moved the slow-mode
-* ones-density by about 0.035 at typical. 3/0.15 in two fingers, 9/0.35 in five.
+* pull-up 5.4/1 in three fingers
+xmp1  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1.0 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmp2  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1.0 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmp3  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1.0 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* source switches, 3/0.15 in two fingers and 9/0.25 in five. The pfet switches
+* are standard threshold. Low-threshold ones leaked 2 uA through the fifteen
+* disabled legs at fs, 0.8 V, 70 C and lifted the slow-mode trip point to
+* 0.66 V, where the gain was 20 dB.
 xsn1  ns   on   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsn2  ns   on   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsp1  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsp2  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsp3  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsp4  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsp5  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsp1  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsp2  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsp3  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsp4  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsp5  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
 .ends inverter_leg
 
 * ---- Amplifier ---------------------------------------------------------------

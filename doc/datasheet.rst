@@ -35,7 +35,7 @@ The blocks and their connections are shown below.
             │  └──vinv◄── vinv_ref                                                     │
    clk ─R─► clock_gen ──p1 p2 (and early, inverted copies)──► integrator, comparator   │
             └─────────────────────────────────────────────► level_shifter ──clk_logic─┘
-   speed ─► inverter_amp, vinv_ref (legs 2 to 16)                rst_n, speed_logic ─► decimator
+   speed ─► speed_latch ──► inverter_amp, vinv_ref (legs 2 to 16)  rst_n, speed_logic ─► decimator
 
 3 Pins
 ======
@@ -69,7 +69,7 @@ The pins of the modulator (``cells/modulator.spice``) and of the decimator
    * - speed
      - vdd
      - in
-     - 0 for one amplifier leg, 1 for sixteen; static
+     - 0 for one amplifier leg, 1 for sixteen, taken at the start of each p1
    * - bit_logic, clk_logic
      - vdd_logic
      - out
@@ -94,9 +94,11 @@ The pins of the modulator (``cells/modulator.spice``) and of the decimator
 4 Operating conditions
 ======================
 
-The speed pin selects one of the two modes below. A change of speed takes effect at the
-next clock edge, and the decimator's words are not valid until a full history has
-passed in the new mode.
+The speed pin selects one of the two modes below. A flip-flop (``speed_latch``) follows
+the pin during p2 and passes it to the amplifier and the reference at the rise of p1e, so
+a change takes effect at the start of the next p1 and the new trip point is stored on CH
+before it is used. The decimator's words are not valid until a full history has passed
+in the new mode.
 
 .. list-table::
    :header-rows: 1
@@ -160,24 +162,32 @@ size beside the device. The main sizes are listed below.
    * - Block
      - Content
    * - inverter_amp
-     - 16 legs, each nfet_01v8_lvt 0.9/0.8 um and pfet_01v8_lvt 5.4/0.8 um (three
-       fingers of 1.8 um) with source switches; leg 1 always on. L of 0.8 um sets gm per
-       unit of gate capacitance for the slow_cold time constant, with the gain checked
-       at fast_hot (``doc/plots/gmid_tables.png``, made by
-       ``benches/gmid/gmid_tables.py``).
+     - 16 legs, each nfet_01v8_lvt 0.9/0.8 um and pfet_01v8_lvt 5.4/1 um (three
+       fingers of 1.8 um) with source switches (nfet_01v8_lvt 3/0.15 um, pfet_01v8
+       9/0.25 um); leg 1 always on. The nfet's L of 0.8 um sets gm per unit of gate
+       capacitance for the slow_cold time constant, and the pfet's L of 1 um the gain at
+       the top of the output range at 0.8 V and 70 C (``doc/plots/gmid_tables.png``,
+       made by ``benches/gmid/gmid_tables.py``). The standard-threshold pfet switches
+       keep the fifteen disabled legs from leaking in slow mode.
    * - integrator
      - CS 100 fF, CF 400 fF, CH = CT = 400 fF, all cap_mim_m3_1 units of 100 fF in a
        common-centroid block inside a ring of dummies. Input and DAC switches are
        transmission gates of 20/0.15 um and 28/0.5 um in 2 um fingers. The four switches
-       at Vinv nodes are minimum nfets driven by a boosted clock from a 50 fF pump on
+       at Vinv nodes are minimum nfets driven by a boosted clock from a 100 fF pump on
        vdd. The switched-capacitor network is its own subcircuit beside the amplifier.
    * - vinv_ref
      - 16 replica legs, finger for finger the amplifier's devices and switched like
        them, and a 1 pF hold capacitor.
    * - comparator
      - Auto-zeroed inverter preamplifier whose input capacitor pair samples VDD/2 from two
-       equal 10 fF MIM units, a regenerative latch released on the fall of p2, and a hold
-       that takes the decision in p1 only and drives the bit.
+       equal 30 fF MIM units; the auto-zero switch and the far-plate short have gates
+       pumped from vdd, so the preamplifier input holds through a 25 us phase. A clocked
+       copy of the preamplifier and an inverter follow it through p2, the decision is
+       taken as charge at the fall of p2e, and a hold passes it to the bit in p1 only. No
+       state is held in a bistable loop.
+   * - speed_latch
+     - Two stages, each two transmission gates onto a 20 fF MIM node with a keeper
+       between them, sampling the pin in p2 and passing it on at the rise of p1e.
    * - dac
      - Two inverters; the second drives the CS bottom plate.
    * - clock_gen
@@ -191,11 +201,17 @@ size beside the device. The main sizes are listed below.
        combs at the output rate, on sky130_fd_sc_hd, every register on the falling edge
        of clk_logic.
 
-The drawn integrator core (``layout/integrator.py``) measures 99 um by 108 um
-(10 667 um²) and is shown in section 9.
+The drawn integrator core (``layout/integrator.py``) measures 105.6 um by 109.8 um
+(11 592 um², the bounding box of the GDS that ``make layout`` writes) and is shown in
+section 11.
 
 6 Specification
 ===============
+
+The table below is that of the sign-off run of a9d7fa2. The comparator, the boosters, the
+amplifier's switches and pull-up, the speed flip-flop, the model's characterisation and the
+largest time step have changed since, so its figures are of the earlier cells; section 8
+and ``doc/design_notes.rst`` section 12 give the runs of the present cells.
 
 .. include:: results.rst
 
@@ -205,7 +221,10 @@ The drawn integrator core (``layout/integrator.py``) measures 99 um by 108 um
 Power is the mean current from vdd times vdd over the 288 cycles of the density run at
 a quarter of full scale, on the extracted core; the decimator and the level shifters'
 1.8 V side are excluded. The figures below come from the sign-off run of commit a9d7fa2
-(``.ci/run``, 2026-12-22); the specification gives power at the typical corner only.
+(``.ci/run``, 2026-12-22), before the amplifier's last change; the specification gives
+power at the typical corner only. With the present amplifier the whole modulator drew
+0.449 µW and 5.54 µW at typical (``signoff sim signoff/fagusdelta.toml modulator --corner
+typical``, 2026-12-23, before the comparator's last change).
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +244,45 @@ fifteen disabled legs leak in slow mode. The amplifier's crowbar current, printe
 amp bench on the schematic and held by no row, is about 0.19 µA (one leg) and 2.9 µA
 (sixteen legs) at typical.
 
-8 Decimator
+8 Operating range
+=================
+
+The specification's ranges are 0.8 V to 0.9 V of vdd and 0 °C to 70 °C. Besides the three
+sign-off corners, the blocks are run at seven crossings inside those ranges: ss at 70 °C;
+ff at 0.8 V and 70 °C or 0 °C; sf and fs at 0.8 V and 70 °C; and typical devices with high
+passives at 0.8 V and 0 °C or low passives at 0.9 V and 70 °C. At fs, 0.8 V, 70 °C the
+amplifier trips highest (Vinv 0.56 V) and low-threshold leakage is largest, so the whole
+modulator and the comparator are held to the specification's limits there in every sign-off
+run (``signoff/crossings.toml``). The results on the present cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result at the crossings
+     - Source and run
+   * - Whole modulator at fs, 0.8 V, 70 °C
+     - density error 0.0156 in both modes (limit 0.02), no bit against its input
+     - extracted core, clean-clone ``.ci/run`` of f9458d7
+   * - Comparator at fs, 0.8 V, 70 °C
+     - no wrong decision at 2 mV or more in either mode; margin 6.7 times the edge spread
+     - schematic, the same run and ``signoff sim signoff/crossings.toml comparator``
+   * - Amplifier DC gain
+     - 26.63 dB worst (fs, 0.8 V, 70 °C, slow mode); every crossing 26 dB or more
+     - schematic, ``signoff sim signoff/crossings.toml amp``, both modes
+   * - Integrator step at fs, 0.8 V, 70 °C, 320 kHz
+     - 0.009 %, top plate within 0.002 mV of Vinv
+     - extracted core, before the amplifier's last change (``doc/design_notes.rst`` 12.1)
+
+The whole modulator at the other six crossings and the loop, Vinv start-up and step
+benches there have not been run on the present cells; ``signoff/pending`` lists them, and
+``doc/design_notes.rst`` 8.1 gives the earlier cells' figures.
+
+Power rises with temperature and with the fast devices. In the same run the whole
+modulator drew 3.4 µW (20 kHz) and 23.2 µW (320 kHz) from vdd at fs, 0.8 V, 70 °C, against
+the typical figures of section 7 to which the specification's power limits apply.
+
+9 Decimator
 ===========
 
 The decimator is a sinc² CIC filter at an oversampling ratio of 128. Its impulse response
@@ -250,8 +307,8 @@ The flow (``flow/run_flow.py``) runs the stock OpenROAD flow on sky130_fd_sc_hd 
 ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries. Its figures are in section 6; the
 routed block is about 6000 um² at 35 % utilisation.
 
-9 Behavioural model
-===================
+10 Behavioural model
+====================
 
 The model (``model/loop.py``) is the loop's difference equation at the end of each p2:
 
@@ -265,16 +322,21 @@ comparator (threshold VDD/2 plus its offset) from u[n]. e[n] is seeded Gaussian 
 estimate from ``.noise`` on the amplifier, not from a clocked run. The comparator's
 sampling pair adds kT/C at its input.
 
-Every parameter comes from block simulations that the model bench (``model/bench.py``)
-runs at the same corner on the netlists that the sign-off simulates: the amplifier's DC
-transfer in the mode's leg count, a short clocked run of the integrator with its
-neighbours (step gain, offset and m), a staircase on the comparator (offset and DAC
-levels); the capacitances are read from the extracted netlist. SNDR is computed from
+Every parameter comes from block simulations with the loop open, which the model bench
+(``model/bench.py``) runs at the same corner and in the same mode on the netlists that
+the sign-off simulates: the amplifier's DC transfer in the mode's leg count (gain table
+and trip point), a staircase on the comparator (offset), and a 17-cycle run of the
+integrator with its clock, reference and the comparator as its load, in which the DAC
+cell is driven by a fixed, seeded bit pattern at a quarter of full scale. A least-squares
+fit over its last 15 steps, with the model's leakage taken out, gives the step gain, the
+offset and m, and the DAC levels are read in the same run. The capacitances are read from
+the extracted netlist. The agreement bench makes its parameters with the same code and
+fits nothing to the whole-circuit run that it is compared with. SNDR is computed from
 2^16 bits with a four-term Blackman-Harris window, over bins 4 to 260 less the tone's
 main lobe, so the second harmonic on the band edge (bin 256) is counted whole. The bench
 prints the lowest of four records with different seeds and tone phases.
 
-10 Performance plots
+11 Performance plots
 ====================
 
 The plots are made by ``benches/plots.py`` (``python3 benches/plots.py``), which runs its
@@ -283,7 +345,7 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 .. figure:: plots/amplifier_gain.png
 
    Amplifier DC gain over the output range at the three corners, schematic
-   (``python3 benches/plots.py amp``, 2026-12-22). The shaded band is the output range
+   (``python3 benches/plots.py amp``, 2026-12-23). The shaded band is the output range
    VDD/2 ± 0.2 V.
 
 .. figure:: plots/integrator_step.png
@@ -312,27 +374,30 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
    The drawn integrator core: amplifier legs at the bottom, switches and boosters above,
    the MIM block at the top.
 
-11 Verification
-===============
+12 Verification
+================
 
 The benches run at every sign-off corner in both modes: ``amp`` (DC gain at the trip
 point and at VDD/2 ± 0.2 V), ``loop`` (loop gain of both integrator phases, cut between
 the integrator's network and its amplifier, and of the Vinv replica),
 ``integrator_step``, ``vinv_startup``, ``modulator`` (288 cycles, 256 counted at the
-1.8 V output), ``agreement`` (five inputs in slow mode, transistors and model) and
-``model``. Every whole-circuit run fails any bit that disagrees with the integrator output
+1.8 V output), ``agreement`` (five inputs in slow mode, transistors and model, and in fast mode outside
+CI with ``make agreement-fast``) and ``model``. Every whole-circuit run fails any bit that disagrees with the integrator output
 by more than 5 mV at the end of p2, or that changes before the DAC has used it. The
 decimator's testbench and flow run once. The integrator core has its own sign-off
 (``signoff/integrator.toml``: DRC in KLayout and Magic, LVS, extraction and the step error
 on the extracted core at every corner).
 
-Four planted faults are applied to a copy of the project by the sign-off run. Three are
+Five planted faults are applied to a copy of the project by the sign-off run. Four are
 caught: leg 1 of the amplifier without its pull-up (amplifier gain row), a CF unit wired as
-CS in the layout (LVS), and the decimator's half-history word strobed as valid (decimator
-bench). The fourth, CH returned to the summing node in the schematic and the layout, is
-not caught by its row sndr_fast and stands in ``signoff/pending``: the model bench refuses
-the fitted CDS memory and stops, and with that check relaxed on a copy the model reads
-56.6 dB against 56.8 dB, since a first-order loop's SNDR barely moves when CDS is lost,
-although the integrator offset becomes −44.6 mV. ``make crossings`` runs the short benches at the skewed and mixed
-corners outside the sign-off. What is open is listed in ``signoff/pending``, and each
-design failure met so far is in ``doc/design_notes.rst``.
+CS in the layout (LVS), CF drawn and written as one unit (sndr_slow, 44.9 dB at fast_hot
+against 57.4 dB without the fault, model bench on a patched copy with ``signoff sim
+signoff/fagusdelta.toml model --corner typical,slow_cold,fast_hot --at speed=0,1``,
+2026-12-23), and the decimator's half-history word strobed as valid (decimator bench).
+The fifth, CH returned to the summing node in the schematic and the layout, is not caught
+by its row sndr_fast and stands in ``signoff/pending``: the open-loop characterisation
+fits a CDS memory of −0.0059 (standard error 0.0009), which the model refuses, so the
+model bench stops. An earlier copy with that check relaxed read 56.6 dB against 56.8 dB,
+since a first-order loop's SNDR barely moves when CDS is lost. ``make crossings`` runs the
+short benches at the skewed and mixed corners outside the sign-off. What is open is listed
+in ``signoff/pending``, and each design failure met so far is in ``doc/design_notes.rst``.

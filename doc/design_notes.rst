@@ -489,6 +489,48 @@ figure is from the schematic. The results are below; the misses stand in
 The offset at fs 70 C is the largest open item that these runs found. The whole
 modulator was not run at the crossings.
 
+8.1 Crossings of the fingered cells
+-----------------------------------
+
+The short benches were run again at the seven crossings in both modes on the cells as
+drawn finger by finger, with the clocked benches at gmin 1e-15 and the step bench on the
+extracted core (``signoff sim benches/crossings/crossings.toml amp loop comparator
+vinv_startup integrator_step --corner`` with all seven crossings ``--at speed=0,1``,
+2026-12-23). Amplifier and loop figures are from the schematic, the step bench's from the
+extracted core with the other blocks' schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result at the crossings
+   * - amp
+     - 26 dB or more at five crossings. Misses: 20.19 dB at fs 70 C in slow mode (the trip
+       point sits at 0.662 V, where the gain is 10.2), 25.51 dB there in fast mode (at the
+       upper edge of the output range), and 25.72 dB and 25.75 dB at ff 0.8 V 70 C (lower
+       and upper edge). The fingered devices lost about 2 dB at ff 0.8 V 70 C against the
+       single wide devices of the runs above.
+   * - loop
+     - 75.8 degrees or more (ff 0.8 V 70 C, fast mode, p1); Vinv loop 88.6 degrees or more
+   * - comparator
+     - no wrong decision at 2 mV or more, except at fs 70 C: 12 in slow mode and 4 in fast
+       mode; smallest margin 8.6 times the edge spread (fs 70 C)
+   * - vinv_startup
+     - 1 cycle in slow mode and 2 in fast mode everywhere
+   * - integrator_step
+     - 0.21 % or less and the top plate within 0.1 mV of Vinv at six crossings;
+       input-referred offset up to 10.1 mV (ff 0.8 V 0 C, fast mode). At fs 70 C the
+       slow-mode run stuck at one (the output at 22 mV and the DAC high in every cycle,
+       so the bench's gain measure failed), and in fast mode the top plate ended p1
+       24 mV to 92 mV below Vinv, with a step error of 79 % and an offset of -112 mV.
+
+The fs 70 C failures have two causes. The comparator forgets its input through a
+slow-mode p2 (``doc/design_review.rst`` C2). The switches at the Vinv nodes see a Vinv of
+0.575 V in fast mode there, and their boosted gates reached only 1.14 V in mid-p1 and
+0.91 V at its end (a scratch run of the step bench with the boosted nodes saved), so the
+top plate did not recover from the bottom plate's kick within a fast-mode p1. The
+amplifier misses stand in ``signoff/pending``.
+
 9 The drawn integrator core
 ===========================
 
@@ -656,9 +698,8 @@ memory term, which is large enough to fit (about 0.01 against a misfit of 0.6 mV
 
 At mid-scale the bits alternate strictly, so the previous DAC step and the present one
 are always opposite and the memory term is not separable from the step gain. Fix: the
-model bench characterises the integrator at a quarter of full scale. The agreement bench
-characterises at its own DC input and sets the memory term to zero where no bit repeats
-in the characterisation run; it prints ``memory_fitted`` to say which.
+integrator is characterised at a quarter of full scale, with a bit pattern that holds
+repeats and changes of both bits (10.5).
 
 10.3 The agreement bench's header has no speed
 ----------------------------------------------
@@ -679,6 +720,86 @@ signoff did not count the row as failed. With the check relaxed on a copy, the m
 fault stays listed in ``signoff/pending`` until it is aimed at a row that sees the offset
 or replaced by a slip that the model's figure shows.
 
+10.5 The agreement row could not fail
+-------------------------------------
+
+The agreement bench characterised the integrator in a clocked closed-loop run at the DC
+input of the transistor run that it was compared with, and fitted the two step sizes and
+the offset to it, so the model's density reduced to the transistors' own and no model
+parameter could move ``model_error``. Fix: one parameter set per corner and mode from
+block runs with the loop open, made by the same code in the model and agreement benches.
+The integrator runs for 17 cycles at a quarter of full scale with its clock, reference
+and the comparator as its load, and its DAC cell is driven through a resistor by a bit
+line that changes in the middle of p1. The bits come from an ideal first-order loop with
+seeded dither (seed 154), which holds 8 changes and 7 repeats in the 15 fitted steps and
+keeps the output within about 0.15 V of mid-supply. The fit takes the model's own
+leakage and level-dependent step gain out of each step.
+
+Three things had to be mended on the way. The amplifier input and the summing node float
+at the operating point, so the first open-loop run started with the output at the rail,
+where the steps were a third of their size; they now start from ``.ic`` values (the
+input at which the amplifier's DC transfer gives mid-supply, and Vinv). The first p2
+follows no p1, and its step lay 5.4 mV off the fit at typical, so the fit starts at the
+second step. A pattern of 23 cycles took 65 s and 66 s of CPU at slow_cold, so the run
+was cut to 17 cycles and every block deck ends just after its last read. The CPU time
+depends on the load of the machine: the decks at typical took 41 s with fewer runs beside
+them, while the agreement runs, made with the machine fully loaded, took 45.7 s to
+65.1 s, two of them at slow_cold over a minute.
+
+The transistors' and the model's ones over 256 cycles in slow mode, from ``signoff sim
+signoff/fagusdelta.toml agreement --corner C --at dc_input=X`` (extracted core,
+2026-12-23), are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −0.8
+     - −0.4
+     - 0
+     - 0.4
+     - 0.8
+   * - typical
+     - 27 / 26
+     - 78 / 78
+     - 129 / 129
+     - 180 / 181
+     - 231 / 231
+   * - slow_cold
+     - 26 / 26
+     - 77 / 77
+     - 128 / 129
+     - 179 / 180
+     - 231 / 230
+   * - fast_hot
+     - 28 / 28
+     - 79 / 79
+     - 131 / 131
+     - 182 / 181
+     - 232 / 233
+
+No point differs by more than one count (0.0039 against the 0.01 limit). In fast mode
+(``make agreement-fast``'s runs, made one at a time at ±0.8 only) the counts were 27 / 26
+and 231 / 231 at typical, 26 / 26 and 231 / 231 at slow_cold, and 27 / 27 and 232 / 232 at
+fast_hot; the inner three inputs were not run in fast mode. With one
+parameter broken, the recorded typical case (``tests/cases/model_typical_slow.toml``)
+misses by 4 to 15 counts: the amplifier gain a twentieth of its own above 1, the offset
+moved by 20 mV, the step gain four times its size, or either DAC level moved by 50 mV.
+
+10.6 The CF fault sits near the SNDR limit at typical
+-----------------------------------------------------
+
+``tests/faults/cf_one_unit.patch`` draws and writes CF as one unit, so CF equals CS and the
+integrator's step is about four times the design's. The model bench on a patched copy
+fits step gains of 0.50 to 0.69 (the steps reach the amplifier's low-gain region) and
+reads 51.5 dB, 52.0 dB and 44.9 dB in slow mode and 51.5 dB, 48.8 dB and 50.5 dB in fast
+mode at typical, slow_cold and fast_hot, against 56.7 dB to 57.7 dB without it (``signoff
+sim signoff/fagusdelta.toml model --corner typical,slow_cold,fast_hot --at speed=0,1``,
+2026-12-23). The fault is therefore aimed at sndr_slow, which it fails at fast_hot by
+5 dB. A negative CDS memory within two standard errors of zero is taken as zero, because
+the faulted typical run fitted −0.0013 with a standard error of 0.0099 and the bench
+would otherwise have stopped.
+
 11 Sign-off run time
 ====================
 
@@ -690,3 +811,128 @@ specification rows took 3493 s, the planted faults 101 s and the integrator core
 sign-off about 11 minutes. That is over the 40-minute aim; the slow-mode whole-circuit
 runs on the extracted core (modulator and agreement, 20 runs of about 12 CPU minutes each
 under full load) are the bulk, and their number is the lever.
+
+12 The operating range
+======================
+
+12.1 The boosted gates were too low for a high Vinv
+---------------------------------------------------
+
+At fs, 0.8 V, 70 C the amplifier trips high, and Vinv sits at 0.575 V in fast mode and
+0.662 V in slow mode. The 50 fF pump lifted the boosted node to only 1.14 V in mid-p1
+against 25 fF of wiring on the pump and boosted nodes, and it sagged to 0.91 V by the end
+of p1. The Vinv-node switches then had 0.3 V to 0.6 V of gate drive on a slow nfet, and the
+top plate ended a fast-mode p1 24 mV to 92 mV below Vinv (section 8.1). Fix: 100 fF pump
+capacitors, one array unit each, drawn above their clusters as before. The step bench at
+fs 70 C in fast mode then read a step error of 0.009 %, a top-plate error of 0.002 mV and
+an offset of 1.0 mV (``signoff sim signoff/crossings.toml integrator_step --corner fs_hot
+--at speed=1``); at the three sign-off corners the step error stayed at 0.21 % or less
+(``signoff sim signoff/integrator.toml integrator_step --corner typical,slow_cold,fast_hot
+--at speed=0,1``), and DRC and LVS pass.
+
+12.2 The comparator forgot its input in a slow-mode p2
+------------------------------------------------------
+
+The auto-zeroed preamplifier input pre_in floats through p2. At fs, 0.8 V, 70 C the
+auto-zero transmission gate leaked enough to relax pre_in with a time constant near 8 us
+toward 0.58 V, above the 0.56 V trip, and the far plates moved pre_in by only 0.38 of the
+input. The whole modulator stuck at one in slow mode and made 54 wrong decisions in fast
+mode. Fix: the auto-zero switch is a single lvt pfet whose gate a local copy of the
+integrator's booster pumps to about 1.7 vdd outside p1, with a half-size dummy pumped the
+other way, so it is off by more than 0.5 V whichever way pre_out swings; the far plates
+grew from 10 fF to 30 fF, which raised the share to 0.88. pre_in then holds level through a
+whole 25 us phase at fs 70 C, and the whole modulator there read a density error of 0.0195
+in slow mode (before the boosters were mended).
+
+Two intermediate forms failed on the way. With 30 fF plates the lvt far-plate short pair
+conducted too little near mid-supply to finish before the join at slow_cold, and the join
+kicked pre_in by about 50 mV (two wrong decisions at 320 kHz). The short's pfet, off in p1,
+leaked about 0.1 uA from far_high at fs 70 C, and the drop across the long rail pfet moved
+the threshold by about -2 mV (four wrong decisions in each mode). Fix for both: the short
+is one nfet with a pumped gate and no pfet, and the input switches wait for it.
+
+The dummy's pumped gate starts to fall before the switch's gate rises, so the cancellation
+of the switch's charge depends on the corner: pre_in moves by +1.03 mV at fs 70 C and by
+0.27 mV or less at the sign-off corners. The comparator bench still makes no wrong decision
+at 2 mV or more at any corner or crossing.
+
+12.3 The speed flip-flop flipped within one time step
+-----------------------------------------------------
+
+The first speed flip-flop was a static master-slave pair of clocked inverters. In the
+speed-change run (``make speedchange``) its slave went high for 31 ns at two clock rises
+with the pin low, on the first short step after a 246 ns step, before any phase had moved;
+a rerun with another step sequence did not flip. A bistable that one step's error can push
+past its balance point is exposed to this at any step. Fix: each stage holds its level as
+charge on a 20 fF MIM node behind two transmission gates, and a weak clocked keeper drives
+the node between the gates to the held level while they are open, so no loop is closed in
+any phase (the comparator's hold of section 7.11). A form with standard-threshold gates and
+no keeper held well (5.2 mV at fast_hot) but its pfet charged the held node to 90 % only
+after 0.97 us at slow_cold, too slow for a 1.56 us fast-mode phase.
+
+12.4 The disabled legs leaked through their pfet switches
+---------------------------------------------------------
+
+At the crossings the amplifier missed its 26 dB (section 8.1). In slow mode at fs, 0.8 V,
+70 C the fifteen disabled legs drew 2.0 uA through their off lvt pfet source switches
+(2.99 uA in all against 1.01 uA for one leg), which lifted the trip point to 0.662 V. What
+was left, in fast mode there and at ff, 0.8 V, 70 C, lay at the top of the output range,
+where the L 0.8 pull-up's output conductance was 1.3 uS against 0.18 uS for the nfet (one
+leg, fs 70 C, fast mode). Three attempts were recorded: standard-threshold pfet switches
+alone (25.61 dB worst); those with the pull-up at L 1 (26.65 dB, but a step error of
+0.63 % at slow_cold in fast mode); and the same with the switches at L 0.25, kept. The
+amplifier, the replica and the drawing changed together, and the leg pitch grew to 5 um.
+With standard-threshold switches the slow-mode current is a sixteenth of the fast-mode
+current at every corner. The worst gain is now 26.63 dB over the seven crossings and
+28.38 dB over the sign-off corners (schematic, ``signoff sim signoff/crossings.toml amp``
+and ``signoff sim signoff/fagusdelta.toml amp``, both modes). The price is speed: the p2
+crossover at slow_cold fell from 80.9 kHz to 55.6 kHz (slow mode) and from 1.20 MHz to
+840 kHz (fast mode), and the step error there rose from 0.075 % and 0.065 % to 0.26 % and
+0.45 % on the extracted core. Power at typical fell to 0.449 uW and 5.54 uW. The loop bench
+still carries the extracted wiring of the narrower drawing as its lumped loads.
+
+12.5 A bistable turned a decided bit within one time step
+---------------------------------------------------------
+
+With the largest step at a hundredth of the period, at typical in slow mode, one decision
+at +17.3 mV still came out wrong after the comparator of 12.2 (``signoff sim
+signoff/fagusdelta.toml modulator --corner typical --at speed=0 --at steps=100``). With the
+comparator's nodes saved, the solver took one 6 ns step at the fall of p2 after steps of
+500 ns, with point-to-point ringing on pre_in. In that step, before p1 rose, the NOR pair
+that held the far plates' park and join state through the non-overlap gap flipped to park;
+the far plates went to the rails while pre_in floated, pre_out rose, and the regenerative
+latch, its feedback just closed and the copy already off, flipped in the same step. Moving
+the copy stage's enables beside the latch, the fix that the race of C7 first suggested, had
+left these two bistables in place. Fix: every far-plate gate follows one phase line, so no
+state is held through a gap; the regenerative latch is gone, and the decision is taken as
+charge at the fall of p2e from the preamplifier, a clocked copy of it and an inverter, and
+passed to the hold in p1. The same run then decided every bit right at a two-hundredth, a
+hundredth and a fiftieth of the period, with 161 ones in each.
+
+The comparator bench over eight fixed-seed mismatch samples at typical, both modes, made no
+wrong decision at 2 mV or more in any of the sixteen runs; the worst sample's margin was
+10.2 times the edge spread (a scratch configuration with a row of eight samples on the
+comparator bench's errors, 2026-12-23). At fs, 0.8 V, 70 C the bench decides both 1 mV
+inputs wrong and every larger one right, with a margin 6.7 times the spread.
+
+13 Sign-off run time with the present cells
+===========================================
+
+The whole-circuit decks now step at most a fiftieth of the period. In the step-check runs
+of 2026-12-23 (typical and slow_cold, a quarter of full scale, both modes) that gave 150 to
+161 time points a cycle, against 192 to 211 at a hundredth, with the same 161 ones and no
+wrong decision in any run; the edge measure against the half step is missed at slow_cold in
+slow mode (1.08 mV), and the runs at a two-hundredth were stopped before they finished
+(``signoff/pending``, step_choice). ``.ci/run`` starts the three configurations side by
+side, the modulator's with all cores but two.
+
+The clean-clone ``.ci/run`` of f9458d7 with an empty HOME was started on 2026-12-23 with a
+step check and the comparator's mismatch runs still on the machine for its first 35
+minutes (lowered in priority after 20). ``signoff/crossings.toml`` ended in SIGNOFF PASS
+(its rows took 1969 s); the modulator's configuration had reached its model bench after
+63 minutes. The drawn core's and the modulator's configurations ended in SIGNOFF FAIL on rows that
+the earlier cells had met: the step error at fast_hot in slow mode (1.023 % in the
+modulator's configuration, 1.0096 % on the core alone), three slow-mode agreement runs at
+fast_hot in which bits changed before the DAC had used them, and the CF fault, which no
+longer moved sndr_slow. They stand in ``signoff/pending``. The run's full wall time and CPU
+total were not read, so the 30-minute aim is not shown as met.

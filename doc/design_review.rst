@@ -8,7 +8,8 @@ loop was simulated in Python to settle the SNDR figure. Seven faults were found 
 R7), and the architecture carries each fix. A second reading of the plan found two more
 (R8, R9). The first transistor cut was then read cell by cell and simulated one corner at
 a time, which found six faults (F1 to F6), and a reading of their repairs found three
-more (R10 to R12).
+more (R10 to R12). A review of the corners, the drawn core and the model, with the whole
+modulator run at the crossings of the operating range, found seven more (C1 to C7).
 
 1 Findings
 ==========
@@ -175,3 +176,80 @@ in ``signoff/pending``.
        that changes before the DAC has used it.
      - ``modulator`` and ``agreement`` measures with known-answer tests, including a
        planted wrong decision (built). Met.
+   * - C1
+     - model_agreement at every corner: the integrator was characterised in a closed-loop
+       run at the transistors' own input, and the fitted steps reduced the model's
+       density to the transistors' own, so a broken gain, offset or step gain still
+       agreed within a count.
+     - high
+     - One parameter set a corner and mode from block runs with the loop open: the
+       integrator driven through the DAC cell by a seeded bit pattern at a quarter of full
+       scale, the comparator from its staircase, the amplifier from its DC transfer. The
+       model and agreement benches share that code.
+     - ``agreement`` bench (model_error at the five inputs, built); a known-answer test in
+       which a recorded transistor density against a model with one broken parameter
+       gives model_error above 0.01 (``tests/test_model.py``, built); ``make
+       agreement-fast`` outside CI. One count or less at every corner
+       and input in slow mode before the last comparator and amplifier changes; in the
+       clean-clone run of f9458d7 three fast_hot runs failed on bits that changed before
+       the DAC used them (listed).
+   * - C2
+     - Whole modulator at fs, 0.8 V, 70 C: all 256 bits ones in slow mode and 54 wrong
+       decisions in fast mode, because the comparator's floating preamplifier input
+       relaxed toward a level above its trip through a 25 us phase.
+     - high
+     - Auto-zero switch on a pumped gate, so it is off by more than 0.5 V in p2; 30 fF far
+       plates, which raise the input's share from 0.38 to 0.88; a pumped far-plate
+       short. The boosters' pump capacitors doubled, since the Vinv-node switches also
+       failed there in fast mode.
+     - Rows fs_hot_density_slow, fs_hot_density_fast and fs_hot_comparator of
+       ``signoff/crossings.toml``, in CI (built); ``make crossings`` for the whole
+       modulator at every crossing. The sign-off run gives the
+       figures; the whole modulator at the other crossings is listed.
+   * - C3
+     - .ci/run took 38, 37, 49 and 72 minutes over four landings, against a 30-minute
+       aim; the whole-circuit runs at a two-hundredth of the period are the bulk.
+     - high
+     - The largest step chosen by R12's two measures against the four-times-finer run,
+       with every run's decision check, at a hundredth and a fiftieth of the period in
+       both modes; the three configurations run side by side in .ci/run.
+     - ``make stepcheck`` (step, half and quarter, decision checks in each, built); the
+       recorded wall time and CPU total of ``.ci/run``. Chosen: a fiftieth of the
+       period; the run time is in ``doc/design_notes.rst`` 13.
+   * - C4
+     - A change of speed in mid-p2 moved the amplifier's trip point while CH held the
+       error of p1, while the datasheet said a change takes effect at the next edge.
+     - low
+     - A flip-flop in the IP takes the pin in p2 and passes it to the legs at the rise of
+       p1e, each stage held as charge behind two switches.
+     - ``make speedchange`` (the pin raised and lowered in mid-p2 at 20 kHz, built) and
+       ``make speedhold`` (held levels at the slow and hot corners, built). Met: no
+       cycle lost to either change.
+   * - C5
+     - The comparator bench loaded the phases with the first cut's switches, so its
+       edges were not the modulator's.
+     - low
+     - The bench loads the phases with the integrator cell itself, with its reference,
+       speed input and DAC.
+     - ``comparator`` bench (built).
+   * - C6
+     - No planted circuit fault moved a model figure: CH returned to the summing node
+       moves sndr_fast by 0.2 dB.
+     - medium
+     - The CH fault stays, listed as a miss; CF drawn as one unit is planted against
+       the SNDR row.
+     - ``tests/faults/cf_one_unit.patch`` against its SNDR row (built). Caught at fast_hot (44.9 dB in
+       slow mode, before the last comparator and amplifier changes); the CH fault stays
+       listed in ``signoff/pending``.
+   * - C7
+     - At typical in slow mode with the largest step at a hundredth of the period, a
+       decision at +84.9 mV came out zero: the hold took the latch while the next
+       auto-zero swung the preamplifier output under the copy stage.
+     - high
+     - The far-plate gates follow the phase lines and hold no state through a gap; the
+       decision is taken as charge at the fall of p2e from the preamplifier, a clocked
+       copy and an inverter, with no regenerative stage, and passed to the hold in p1.
+     - Decision check in every whole-circuit run; ``make stepcheck`` in both modes
+       (built). Met: no wrong decision at a
+       hundredth and a fiftieth of the period at typical in slow mode, nor at a fiftieth
+       at typical and slow_cold in both modes.

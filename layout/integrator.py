@@ -335,17 +335,18 @@ def mim_array(lay, router, x0, y0):
 
 
 # ---- The amplifier: sixteen legs and the speed inverter ----------------------------------
-LEG_PITCH = 4.4      # widest device of a leg (3.56 um) and 0.84 um to the next
+LEG_PITCH = 5.0      # widest device of a leg (4.16 um) and 0.84 um to the next
 
 
 def amplifier(lay, router, X0, Y0):
     """Legs side by side, each a column of four devices:
-        psw   pfet 9/0.35, five fingers of 1.8   source switch (gate speedb)
-        mp    pfet 5.4/0.8, three fingers of 1.8
+        psw   pfet 9/0.25, five fingers of 1.8   source switch (gate speedb)
+        mp    pfet 5.4/1, three fingers of 1.8
         mn    nfet 0.9/0.8, one finger
         nsw   nfet 3/0.15, two fingers of 1.5    source switch (gate speed)
-    Leg 1's switches are tied on. The node between a device and its switch
-    is a metal-1 bar in the gap between them; gate and out are tracks
+    Leg 1's switches are tied on. The pfet switches are standard threshold,
+    every other device low threshold. The node between a device and its
+    switch is a metal-1 bar in the gap between them; gate and out are tracks
     between the nfets and the pfets."""
     xs = [X0 + i * LEG_PITCH for i in range(16)]
     xinv = X0 + 16 * LEG_PITCH + 0.4
@@ -368,17 +369,18 @@ def amplifier(lay, router, X0, Y0):
         st, _ = mos(lay, x, y_mn, 0.9, 0.8, 1, ('out', 'ns'), ('up', 'down'), 'gate', 'top', 'n')
         mid += [s for s in st if s.net != 'ns']
         ns_bars.append(ns + [s for s in st if s.net == 'ns'])
-        st, _ = mos(lay, x, y_mp, 1.8, 0.8, 3, ('out', 'ps'), ('down', 'up'), 'gate', 'bot', 'p')
+        st, _ = mos(lay, x, y_mp, 1.8, 1.0, 3, ('out', 'ps'), ('down', 'up'), 'gate', 'bot', 'p')
         mid += [s for s in st if s.net != 'ps']
         ps = [s for s in st if s.net == 'ps']
-        st, _ = mos(lay, x, y_psw, 1.8, 0.35, 5, ('vdd', 'ps'), ('up', 'down'), onb, 'top', 'p')
+        st, _ = mos(lay, x, y_psw, 1.8, 0.25, 5, ('vdd', 'ps'), ('up', 'down'), onb, 'top', 'p')
         top += [s for s in st if s.net != 'ps']
         ps_bars.append(ps + [s for s in st if s.net == 'ps'])
     # speed inverter
     st, _ = mos(lay, xinv, y_nsw, 0.42, 0.15, 1, ('vss', 'speedb'), ('down', 'down'), 'speed', 'bot', 'n')
     bot += st
-    st, _ = mos(lay, xinv, y_psw + 1.8 - 0.84, 0.84, 0.35, 1, ('vdd', 'speedb'), ('up', 'up'), 'speed', 'top', 'p')
+    st, box = mos(lay, xinv, y_psw + 1.8 - 0.84, 0.84, 0.35, 1, ('vdd', 'speedb'), ('up', 'up'), 'speed', 'top', 'p')
     top += st
+    lay.rect(LVTN, box[0] - 0.18, box[1] - 0.18, box[2] + 0.18, box[3] + 0.18)
     for bars in ns_bars:
         router.bar(bars, y_nsw + 1.5 + 0.45)
     for bars in ps_bars:
@@ -394,7 +396,7 @@ def amplifier(lay, router, X0, Y0):
     router.band(top, ['speedb', 'speed', 'vss'], top_edge, 'up', rails={'vdd': y_nt})
 
     lay.rect(LVTN, x0, y_nsw - 0.18, xend, y_mn + 0.9 + 0.18)
-    lay.rect(LVTN, x0, y_mp - 0.18, xend, y_psw + 1.8 + 0.18)
+    lay.rect(LVTN, x0, y_mp - 0.18, xend, y_mp + 1.8 + 0.18)
     lay.rect(NWELL, x0 - 0.5, y_mp - 0.4, xend + 0.5, y_nt + 0.6)
     return xend + 0.5, y_nt + 0.6
 
@@ -425,7 +427,7 @@ def switches(lay, router, X0, Y0):
     booster's nfets and, right above them, its supply-well pfets and its
     pump well, with the risers of its own nets in a corridor at its right;
     the boosted node and the pump node so stay short (every femtofarad on
-    them takes from the 50 fF pump's lift). The four switches sit at the
+    them takes from the 100 fF pump's lift). The four switches sit at the
     right end, next to the risers of top, sum, gate, track and vinv, and take
     their boosted gates from below: no wire of those five nets passes a
     clock wire but where it crosses one at a right angle. A quarter of a
@@ -535,12 +537,15 @@ def switches(lay, router, X0, Y0):
     return x, y_nt + 0.6, x_caps
 
 
+PUMP_SIZE = 7.07
+
+
 def pump_caps(lay, router, xs, y0):
-    """The two 50 fF pump capacitors (5 um square) above their clusters:
+    """The two 100 fF pump capacitors (7.07 um square) above their clusters:
     pump on metal 4, lift on metal 3, both wires leaving below to the
     cluster's risers."""
     for k, x in enumerate(xs, start=1):
-        mim(lay, x, y0, 5.0)
+        mim(lay, x, y0, PUMP_SIZE)
         lay.rect(M3, x + 3.0, y0 - 0.14, x + 4.0, y0 - 0.74)
         ym2 = y0 - 0.44
         lay.rect(VIA2, x + 3.4, ym2 - 0.1, x + 3.6, ym2 + 0.1)
@@ -548,7 +553,7 @@ def pump_caps(lay, router, xs, y0):
         ym4 = y0 - 1.7
         lay.rect(M4, x + 1.0, y0, x + 1.6, ym4 - 0.25)
         router.track('pump%d' % k, ym4, x + 1.0, x + 1.6, M4)
-    return y0 + 5.0
+    return y0 + PUMP_SIZE
 
 
 GLOBAL = ['gate', 'top', 'sum', 'track', 'out', 'bottom', 'vinv', 'vss', 'vdd', 'speed', 'speedb']

@@ -20,9 +20,6 @@ import spice  # noqa: E402
 # seed and tone phase of each record
 RECORDS = ((1, 0.0), (2, np.pi / 2), (3, np.pi), (4, 3 * np.pi / 2))
 LEAD = 512
-INTEGRATOR_CYCLES = 20
-# a quarter of full scale, so that bits repeat and the CDS memory can be fitted
-CHARACTERISATION_INPUT = 0.25
 
 
 def child_seconds():
@@ -30,22 +27,23 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def characterise_corner(folder, header, netlist, vdd, temperature, speed, dc_input, cycles, need_memory=True):
-    """Runs the block simulations and returns the loop's parameters and the other
-    figures that they gave."""
+def characterise_corner(folder, header, netlist, vdd, temperature, speed):
+    """Runs the block simulations of one corner and mode and returns the loop's
+    parameters and the other figures that they gave."""
     capacitors = spice.integrator_capacitors(header, netlist)
     comparator_capacitance = spice.comparator_capacitance(header, netlist)
     amplifier = characterise.characterise_amplifier(folder, header, netlist, vdd, speed, capacitors)
     comparator = characterise.characterise_comparator(folder, header, netlist, vdd, speed)
-    integrator = characterise.characterise_integrator(folder, header, netlist, vdd, speed, dc_input, cycles,
-                                                      need_memory)
-    parameters = loop.Parameters(
+
+    # placeholders until the integrator run fits them
+    provisional = loop.Parameters(
         vdd=vdd, temperature=temperature, cs=capacitors["cs"], cf=capacitors["cf"], ch=capacitors["ch"],
         c_comparator=comparator_capacitance, levels=amplifier["levels"], gains=amplifier["gains"],
-        trip=amplifier["trip"], step_gain=integrator["step_gain"], centre=integrator["centre"],
-        memory=integrator["memory"], integrator_offset=integrator["integrator_offset"],
-        comparator_offset=comparator["comparator_offset"], dac_high=comparator["dac_high"],
-        dac_low=comparator["dac_low"], amplifier_noise=amplifier["amplifier_noise"])
+        trip=amplifier["trip"], step_gain=capacitors["cs"] / capacitors["cf"], centre=vdd / 2, memory=0.0,
+        integrator_offset=0.0, comparator_offset=comparator["comparator_offset"], dac_high=vdd, dac_low=0.0,
+        amplifier_noise=amplifier["amplifier_noise"])
+    parameters, integrator = characterise.characterise_integrator(folder, header, netlist, vdd, speed,
+                                                                  provisional, amplifier)
     parameters.check()
     return parameters, {**amplifier, **comparator, **integrator, **capacitors}
 
@@ -63,7 +61,8 @@ def print_parameters(parameters, figures):
         ("amp_gain_low_edge", float(loop.gain_at(parameters, edges[0]))),
         ("amp_gain_high_edge", float(loop.gain_at(parameters, edges[1]))),
         ("step_gain", parameters.step_gain), ("memory", parameters.memory),
-        ("memory_fitted", int(figures["memory_fitted"])),
+        ("memory_error", figures["memory_error"]),
+        ("fitted_steps", figures["fitted_steps"]),
         ("step_fit_rms_mv", figures["fit_rms"] * 1e3),
         ("gate_c_ff", gate * 1e15), ("cds_kappa", kappa),
         ("leak_centre", kappa / centre_gain ** 2),
@@ -85,8 +84,7 @@ def main():
     temperature = spice.measure.environment_number("SIGNOFF_TEMP")
     speed = spice.measure.environment_number("SIGNOFF_SPEED")
 
-    parameters, figures = characterise_corner(folder, header, netlist, vdd, temperature, speed,
-                                              CHARACTERISATION_INPUT, INTEGRATOR_CYCLES)
+    parameters, figures = characterise_corner(folder, header, netlist, vdd, temperature, speed)
     print_parameters(parameters, figures)
     print(f"characterisation_cpu_s = {child_seconds():.1f}")
     np.savez(folder / "parameters.npz", **dataclasses.asdict(parameters))

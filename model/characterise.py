@@ -1,10 +1,12 @@
 # ==========================================================================
 # characterise.py         Block simulations behind the model's parameters
 # ==========================================================================
+import dataclasses
 import math
 
 import numpy as np
 
+import loop
 import spice
 from spice import MeasureError
 
@@ -82,6 +84,16 @@ def gain_table(gate, out, vdd, share=0.9):
     return levels, gains
 
 
+def middle_input(gate, out, vdd):
+    """Amplifier input at which its output crosses mid-supply, exactly once."""
+    order = np.argsort(gate)
+    gate, out = np.asarray(gate)[order], np.asarray(out)[order]
+    found = spice.measure.crossings(gate, out, vdd / 2, "fall")
+    if found.size != 1 or np.any(out > vdd / 2) and spice.measure.crossings(gate, out, vdd / 2, "rise").size:
+        raise MeasureError("the amplifier's output does not fall through mid-supply exactly once")
+    return float(found[0])
+
+
 def unity_frequency(frequency, gain):
     magnitude = np.abs(gain)
     below = np.nonzero(magnitude < 1)[0]
@@ -99,6 +111,7 @@ def characterise_amplifier(folder, header, netlist, vdd, speed, capacitors):
     trip = spice.printed(output, "trip_out")
     gate, (out,) = spice.read_columns(folder / "amplifier_dc.txt", 1)
     levels, gains = gain_table(gate, out, vdd)
+    middle = middle_input(gate, out, vdd)
 
     # noise estimate: white input-referred density at the closed-loop bandwidth,
     # over a single-pole noise bandwidth, sampled twice by CDS
@@ -113,11 +126,11 @@ def characterise_amplifier(folder, header, netlist, vdd, speed, capacitors):
     white = float(np.interp(bandwidth, noise_frequency, density))
     sampled = white * math.sqrt(2 * math.pi / 2 * bandwidth)
     referred = sampled / (capacitors["cs"] / (capacitors["cs"] + capacitors["cf"]))
-    return {"vinv": vinv, "trip": trip, "levels": levels, "gains": gains,
+    return {"vinv": vinv, "trip": trip, "levels": levels, "gains": gains, "middle_input": middle,
             "unity_hz": unity, "noise_density": white, "amplifier_noise": referred}
 
 
-# ---- Comparator offset and DAC levels --------------------------------------------
+# ---- Comparator offset --------------------------------------------------------
 
 def staircase(vdd, per, steps_mv, warm=2):
     """PWL levels about vdd/2, one a cycle, each set in the middle of p1."""
@@ -130,6 +143,10 @@ def staircase(vdd, per, steps_mv, warm=2):
     return levels, "\n+ ".join(points)
 
 
+def comparator_instance(name, comparator_input, bit, bitb):
+    return f"{name} {comparator_input} {bit} {bitb} p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 comparator"
+
+
 def comparator_deck(header, netlist, vdd, per, pwl, cycles):
     return deck_head("model comparator", header, netlist) + f"""
 vdd    vdd       0 {{vdd}}
@@ -139,7 +156,7 @@ xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clock_gen
 vin    drive     0 pwl(
 + {pwl})
 xrin   drive     in 0 sky130_fd_pr__res_high_po_0p35 l=9
-xcmp   in bit bitb p1 p1b p2 p2b vdd 0 comparator
+{comparator_instance("xcmp", "in", "bit", "bitb")}
 xdac   bit dac vdd 0 dac
 xcs    dac 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 cwire_in  in  0 10f
@@ -148,13 +165,18 @@ cwire_p1  p1  0 20f
 cwire_p1b p1b 0 20f
 cwire_p2  p2  0 20f
 cwire_p2b p2b 0 20f
+cwire_p1e  p1e  0 15f
+cwire_p1eb p1eb 0 15f
+cwire_p2e  p2e  0 15f
+cwire_p2eb p2eb 0 15f
 
 .save v(p2) v(in) v(bit) v(dac)
 * Default tolerances: on a 2 mV staircase at typical, 320 kHz, they gave the same
 * decisions as Gear integration with reltol 1e-4, in a third of the time.
 * gmin 1e-15, as in the comparator and modulator benches.
 .option gmin=1e-15
-.tran {per / 400:.6g} {(cycles + 0.5) * per:.9g} 0 {per / 400:.6g}
+* ends just after the last read, 0.4 period after the last decision edge
+.tran {per / 400:.6g} {(cycles - 0.25) * per:.9g} 0 {per / 400:.6g}
 .control
 set num_threads=1
 run
@@ -183,7 +205,7 @@ def characterise_comparator(folder, header, netlist, vdd, speed, span_mv=12, ste
     spice.run_deck(folder, "comparator", comparator_deck(header, netlist, vdd, per, pwl, cycles))
     time, (phase, comparator_input, bit, dac) = spice.read_columns(folder / "comparator.txt", 4)
 
-    # decisions at the fall of p2, read 0.4 period later
+    # decisions taken at the fall of p2e, a few ns before p2 falls; read 0.4 period later
     edges = spice.measure.crossings(time, phase, vdd / 2, "fall")
     if edges.size < cycles:
         raise MeasureError(f"{edges.size} decision edges in the comparator run, {cycles} needed")
@@ -193,24 +215,54 @@ def characterise_comparator(folder, header, netlist, vdd, speed, span_mv=12, ste
     if np.any(np.abs(decided - vdd / 2) < 0.3 * vdd):
         raise MeasureError("the comparator's bit is undecided at a read")
     ones = decided > vdd / 2
-    offset = trip_point(inputs[warm:], ones[warm:])
-
-    # DAC levels at the end of the p2 that follows each decision
-    ends = edges[1:] - per / 100
-    level = np.interp(ends, time, dac)
-    used = ones[:-1]
-    if used.all() or not used.any():
-        raise MeasureError("the comparator run drives the DAC to one level only")
-    return {"comparator_offset": offset,
-            "dac_high": float(np.median(level[used])), "dac_low": float(np.median(level[~used]))}
+    return {"comparator_offset": trip_point(inputs[warm:], ones[warm:])}
 
 
-# ---- Integrator: steps, offset and memory from a clocked run --------------------
+# ---- Integrator: open loop, driven through the DAC by a fixed bit pattern ------------
 
-WARM = 4
+PATTERN_SEED = 154
+PATTERN_INPUT = 0.25
+PATTERN_DITHER = 0.8
+PATTERN_START = -1.0
+INTEGRATOR_CYCLES = 17
+WARM = 2
 
 
-def integrator_deck(header, netlist, vdd, speed, per, level, cycles):
+def bit_pattern(count, seed=PATTERN_SEED, dc_input=PATTERN_INPUT, dither=PATTERN_DITHER,
+                start=PATTERN_START):
+    """Bits of an ideal first-order loop at dc_input with seeded dither on its decisions.
+    The loop's state stays bounded, so the open-loop integrator stays near its working
+    range, and the dither gives runs and changes of both bits. The seed and the starting
+    state were picked so that the state's mean over the fitted steps is where it starts,
+    so the integrator output swings about mid-supply."""
+    rng = np.random.default_rng(seed)
+    state, bits = start, np.empty(count, dtype=int)
+    for index, value in enumerate(rng.uniform(-dither, dither, count)):
+        bits[index] = state + value >= 0
+        state += dc_input - (2 * bits[index] - 1)
+    return bits
+
+
+def transitions(bits):
+    """Counts of the bit pairs (previous, present): 00, 01, 10 and 11."""
+    bits = np.asarray(bits, dtype=int)
+    pairs = 2 * bits[:-1] + bits[1:]
+    return [int(np.count_nonzero(pairs == code)) for code in range(4)]
+
+
+def bit_pwl(bits, vdd, per, edge=5e-9):
+    """PWL points of the bit line. Bit k holds from the middle of one p1 to the middle
+    of the next, so it is the level of the DAC through the p2 that ends at (k + 1/4)
+    periods."""
+    points = [f"0 {vdd * bits[0]:.6g}"]
+    for index in range(1, len(bits)):
+        at = per * (index - 0.5)
+        points.append(f"{at - edge:.9g} {vdd * bits[index - 1]:.6g}")
+        points.append(f"{at:.9g} {vdd * bits[index]:.6g}")
+    return "\n+ ".join(points)
+
+
+def integrator_deck(header, netlist, vdd, speed, per, level, pwl, cycles, start):
     return deck_head("model integrator", header, netlist) + f"""
 vdd    vdd       0 {{vdd}}
 vdrive drive     0 {level:.6g}
@@ -219,12 +271,15 @@ vclk   clkdrive  0 pulse(0 {{vdd}} {per / 4:.9g} 5n 5n {per / 2 - 5e-9:.9g} {per
 xrclk  clkdrive  clk 0 sky130_fd_pr__res_high_po_1p41 l=3
 vspeed spdrive   0 {{{speed:g}*vdd}}
 xrspd  spdrive   speed 0 sky130_fd_pr__res_high_po_1p41 l=3
+vbit   bitdrive  0 pwl(
++ {pwl})
+xrbit  bitdrive  bit 0 sky130_fd_pr__res_high_po_1p41 l=3
 
 xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clock_gen
 xref   vinv speed vdd 0 vinv_ref
 xint   vin dac vinv out p1 p1b p2 p2b p1e p1eb p2e p2eb speed vdd 0 integrator
-xcmp   out bit bitb p1 p1b p2 p2b vdd 0 comparator
 xdac   bit dac vdd 0 dac
+{comparator_instance("xcmp", "out", "cbit", "cbitb")}
 
 * ---- Wire loads of the modulator level ----
 cwire_p1   p1   0 20f
@@ -239,74 +294,121 @@ cwire_vinv vinv 0 10f
 cwire_out  out  0 10f
 cwire_dac  dac  0 10f
 cwire_bit  bit  0 10f
+cwire_cbit cbit 0 10f
 
-* the output starts at mid-supply rather than at a rail
-.ic v(out)={{vdd/2}}
-.save v(p2eb) v(out) v(dac) v(vin)
-.tran {per / 200:.6g} {(cycles + 0.25) * per:.9g} 0 {per / 200:.6g}
+* The amplifier input and the summing node float at the operating point and
+* would leave the output at a rail. The input starts where the amplifier's DC
+* transfer puts the output at mid-supply, and the summing node at Vinv, so CF
+* holds the charge of that output.
+.ic {" ".join(f"v({node})={value:.6g}" for node, value in start.items())}
+.save v(p2eb) v(out) v(dac)
+* ends just after the last end of p2 that the fit reads
+.tran {per / 200:.6g} {(cycles - 0.7) * per:.9g} 0 {per / 200:.6g}
 * KLU and gmin 1e-15, as in the modulator bench; no noise analysis runs here
 .option klu gmin=1e-15
 .control
 set num_threads=1
 run
-wrdata integrator.txt v(p2eb) v(out) v(dac) v(vin)
+wrdata integrator.txt v(p2eb) v(out) v(dac)
 .endc
 .end
 """
 
 
-def fit_steps(outputs, dacs, vdd, need_memory):
-    """Least-squares fit of each cycle's output step to s0 or s1 by the DAC level that
-    it used, plus memory (dac[n] - dac[n-1]). Returns s0, s1, memory (None where it is
-    not fitted) and the rms misfit.
+def fit_steps(outputs, dacs, level, used, leak=None, ratio=None):
+    """Least squares of the output steps of an open-loop run against the model's
+    integrator, step[n] + leak (out[n-1] - trip) = G r (level + offset) - G r dac[n]
+    + memory (dac[n] - dac[n-1]), where r is the step gain at out[n-1] over the gain
+    at the centre. leak and ratio hold leak (out - trip) and r at each out[n-1]
+    (no leakage and r = 1 where not given). used marks the steps to fit. Returns the
+    step gain G, the offset, the memory, the rms misfit and the standard error of the
+    memory."""
+    outputs, dacs = np.asarray(outputs, float), np.asarray(dacs, float)
+    if outputs.ndim != 1 or outputs.shape != dacs.shape or outputs.size < 3:
+        raise MeasureError("the integrator outputs and DAC levels do not match")
+    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(dacs))):
+        raise MeasureError("the integrator run holds values that are not numbers")
+    count = outputs.size - 1
+    leak = np.zeros(count) if leak is None else np.asarray(leak, float)
+    ratio = np.ones(count) if ratio is None else np.asarray(ratio, float)
+    used = np.asarray(used, bool)
+    if leak.shape != (count,) or ratio.shape != (count,) or used.shape != (count,):
+        raise MeasureError("the leakage, gain ratio and step mask do not match the steps")
+    present, previous = dacs[1:], dacs[:-1]
+    middle = (dacs.max() + dacs.min()) / 2
+    changes = np.count_nonzero(used & ((present > middle) != (previous > middle)))
+    repeats = np.count_nonzero(used) - changes
+    if min(changes, repeats) < 4:
+        raise MeasureError(f"the fitted steps hold {changes} bit changes and {repeats} repeats, "
+                           "too few to separate the step gain, offset and memory")
+    design = np.column_stack([ratio, ratio * present, present - previous])[used]
+    target = (np.diff(outputs) + leak)[used]
+    solution = np.linalg.lstsq(design, target, rcond=None)[0]
+    residual = target - design @ solution
+    misfit = float(np.sqrt(np.mean(residual ** 2)))
+    gain = -float(solution[1])
+    if not 0 < gain < 2:
+        raise MeasureError(f"the integrator's step gain {gain:.4g} is not a gain")
+    variance = residual @ residual / (target.size - 3) * np.linalg.inv(design.T @ design)
+    return (gain, float(solution[0]) / gain - level, float(solution[2]), misfit,
+            float(np.sqrt(variance[2, 2])))
 
-    A strictly alternating bitstream (mid-scale) makes the memory column a copy of the
-    DAC level, so the memory is fitted only where bits repeat; where need_memory is set,
-    a run without repeats fails."""
-    steps = np.diff(outputs)
-    used, previous = dacs[1:], dacs[:-1]
-    high = used > vdd / 2
-    if min(np.count_nonzero(high), np.count_nonzero(~high)) < 2:
-        raise MeasureError("the integrator run used one DAC level fewer than twice")
-    repeats = np.count_nonzero(np.abs(used - previous) < vdd / 2)
-    columns = [~high, high]
-    if repeats >= 2:
-        columns.append(used - previous)
-    elif need_memory:
-        raise MeasureError(f"the integrator run repeats a bit {repeats} times, too few to fit its memory")
-    design = np.column_stack(columns).astype(float)
-    solution = np.linalg.lstsq(design, steps, rcond=None)[0]
-    misfit = float(np.sqrt(np.mean((steps - design @ solution) ** 2)))
-    memory = float(solution[2]) if len(columns) == 3 else None
-    return float(solution[0]), float(solution[1]), memory, misfit
 
-
-def characterise_integrator(folder, header, netlist, vdd, speed, dc_input, cycles, need_memory=True):
-    """A clocked run of the integrator with its clock, reference, comparator and DAC
-    at the DC input. Returns the loop's DC step gain, the input-referred offset, the
-    memory coefficient and the output levels that the run visited."""
+def characterise_integrator(folder, header, netlist, vdd, speed, parameters, amplifier,
+                            cycles=INTEGRATOR_CYCLES):
+    """Open-loop run of the integrator with its clock, reference, the DAC driven by
+    bit_pattern and the comparator as its load, at PATTERN_INPUT. parameters holds the
+    amplifier's and the comparator's figures, and amplifier the amplifier's Vinv and
+    the input at which its output sits at mid-supply. The fit returns parameters with
+    the step gain, offset, memory, DAC levels and centre filled in."""
     per = period(speed)
-    level = vdd / 2 * (1 + dc_input)
-    spice.run_deck(folder, "integrator", integrator_deck(header, netlist, vdd, speed, per, level, cycles))
-    time, (phase, out, dac, vin) = spice.read_columns(folder / "integrator.txt", 4)
+    level = vdd / 2 * (1 + PATTERN_INPUT)
+    bits = bit_pattern(cycles + 1)
+    start = {spice.integrator_node(netlist, "xint", "gate"): amplifier["middle_input"],
+             spice.integrator_node(netlist, "xint", "sum"): amplifier["vinv"]}
+    deck = integrator_deck(header, netlist, vdd, speed, per, level, bit_pwl(bits, vdd, per), cycles, start)
+    spice.run_deck(folder, "integrator", deck)
+    time, (phase, out, dac) = spice.read_columns(folder / "integrator.txt", 3)
     decisions = spice.measure.decision_times(time, phase, vdd)
     if decisions.size < cycles:
         raise MeasureError(f"{decisions.size} ends of p2 in the integrator run, {cycles} needed")
-    decisions = decisions[WARM:cycles]
+
+    # the first p2 follows no p1, so the steps are counted from the second
+    decisions = decisions[WARM - 1:cycles]
     outputs = np.interp(decisions, time, out)
     dacs = np.interp(decisions, time, dac)
-    sampled = float(np.mean(np.interp(decisions, time, vin)))
-    if outputs.min() < 0.1 * vdd or outputs.max() > 0.9 * vdd:
-        raise MeasureError(f"the integrator run left the output range ({outputs.min():.3f} V "
-                           f"to {outputs.max():.3f} V)")
-    low_step, high_step, memory, misfit = fit_steps(outputs, dacs, vdd, need_memory)
-
-    # s0 = G (vin - dac_low + offset), s1 = G (vin - dac_high + offset)
+    expected = bits[np.rint(decisions / per - 0.25).astype(int)]
+    if np.any((dacs > vdd / 2) != (expected == 1)):
+        raise MeasureError("the DAC level at the end of p2 is not the bit of the pattern")
     high = dacs > vdd / 2
     dac_high, dac_low = float(np.median(dacs[high])), float(np.median(dacs[~high]))
-    gain = (low_step - high_step) / (dac_high - dac_low)
-    if not 0 < gain < 1:
-        raise MeasureError(f"the integrator's step gain {gain:.4g} is not a gain")
-    offset = low_step / gain - sampled + dac_low
-    return {"step_gain": gain, "memory": 0.0 if memory is None else memory, "memory_fitted": memory is not None, "integrator_offset": offset, "fit_rms": misfit,
-            "input_sampled": sampled, "centre": float(np.mean(outputs)), "outputs": outputs}
+
+    # steps that start and end inside the gain table
+    inside = (outputs > parameters.levels[0]) & (outputs < parameters.levels[-1])
+    used = inside[:-1] & inside[1:]
+    if np.count_nonzero(used) < 10:
+        raise MeasureError(f"{np.count_nonzero(used)} steps of the integrator run lie inside the "
+                           "amplifier's output range, 10 needed")
+    parameters = dataclasses.replace(parameters, dac_high=dac_high, dac_low=dac_low,
+                                     centre=float(np.mean(outputs[inside])))
+
+    # The leakage and the level-dependent step gain follow from the memory, so the
+    # fit is repeated with the last round's figures.
+    leak, ratio = None, None
+    for _ in range(3):
+        gain, offset, memory, misfit, memory_error = fit_steps(outputs, dacs, level, used, leak, ratio)
+        parameters = dataclasses.replace(parameters, step_gain=gain, integrator_offset=offset,
+                                         memory=max(memory, 0.0))
+        grid, leakage, step = loop.integrator_tables(parameters)
+        before = outputs[:-1]
+        leak = np.interp(before, grid, leakage) * (before - parameters.trip)
+        ratio = np.interp(before, grid, step) / gain
+
+    # A negative memory within two standard errors of zero is not resolved by the
+    # run (a faulted core whose steps reach the amplifier's low-gain region), so it
+    # is taken as zero. A larger negative one stays and is refused by the model.
+    if -2 * memory_error < memory < 0:
+        memory = 0.0
+    parameters = dataclasses.replace(parameters, memory=memory)
+    return parameters, {"fit_rms": misfit, "fitted_steps": int(np.count_nonzero(used)), "outputs": outputs,
+                        "memory_error": memory_error}

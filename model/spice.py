@@ -131,3 +131,15 @@ def comparator_capacitance(header, netlist):
     if total <= 0:
         raise MeasureError(f"no MIM unit on pre_in in the comparator of {netlist}")
     return total
+
+
+def integrator_node(netlist, instance, node):
+    """Full name of a node of the integrator instance, in the flat drawn cell or in the
+    schematic's network subcircuit."""
+    lines = subcircuit(Path(netlist).read_text(), "integrator")
+    network = [line.split()[0] for line in lines if re.search(r"(?i)\sintegrator_network\s*$", line)]
+    if network:
+        return f"{instance}.{network[0].lower()}.{node}"
+    if not any(node in line.lower().split()[1:] for line in lines):
+        raise MeasureError(f"the integrator of {netlist} has no node {node}")
+    return f"{instance}.{node}"

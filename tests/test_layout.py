@@ -2,7 +2,7 @@
 
 DRC, LVS and extraction are signoff's; this only guards the script itself:
 it must write one cell named integrator, with the schematic's MIM units
-(thirteen of 100 fF, two pump capacitors of 50 fF) and twenty-two dummies.
+(thirteen of 100 fF and two pump capacitors of 100 fF) and twenty-two dummies.
 """
 import subprocess
 import sys
@@ -23,6 +23,6 @@ def test_layout_script_writes_the_core(tmp_path):
         if (p.layer, p.datatype) == (89, 44):
             (x0, y0), (x1, y1) = p.bounding_box()
             sizes.append((round(x1 - x0, 3), round(y1 - y0, 3)))
-    assert sizes.count((7.07, 7.07)) == 13 + 22
-    assert sizes.count((5.0, 5.0)) == 2
+    # thirteen units, twenty-two dummies and the two pump capacitors
+    assert sizes.count((7.07, 7.07)) == 13 + 22 + 2
     assert len(sizes) == 37

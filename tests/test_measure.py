@@ -457,3 +457,187 @@ def test_a_command_bench_without_its_settings_fails(tmp_path):
                               capture_output=True, text=True)
         assert done.returncode == 1
         assert "error:" in done.stderr
+
+
+def test_stepcheck_takes_a_trial_step_or_the_decks_own(monkeypatch):
+    import stepcheck
+    monkeypatch.delenv("SIGNOFF_STEPS", raising=False)
+    deck_steps = stepcheck.signoff_steps()
+    assert deck_steps >= 10
+    monkeypatch.setenv("SIGNOFF_STEPS", "50")
+    assert stepcheck.signoff_steps() == 50
+    for garbled in ("fifty", "2.5", "5"):
+        monkeypatch.setenv("SIGNOFF_STEPS", garbled)
+        with pytest.raises(measure.MeasureError):
+            stepcheck.signoff_steps()
+
+
+# ---- Speed change ----------------------------------------------------------------------
+
+def test_cycle_bits_are_read_at_each_falling_edge():
+    time, clock, bit = clocked_bits([1, 0, 0, 1, 1, 0])
+    reads, bits = measure.cycle_bits(time, clock, bit, 1.8)
+    assert list(bits) == [1, 0, 0, 1, 1, 0]
+    assert reads == pytest.approx(np.arange(6) * 1e-6 + 0.5e-6, abs=3e-8)
+
+
+def test_cycle_bits_fail_on_an_undecided_read():
+    time, clock, bit = clocked_bits([1, 0, 0, 1, 1, 0])
+    with pytest.raises(measure.MeasureError, match="undecided"):
+        measure.cycle_bits(time, clock, np.full_like(bit, 0.9), 1.8)
+
+
+def three_of_four_with_extra_ones(*extra, count=300):
+    bits = np.array([1, 1, 1, 0] * (count // 4))
+    bits[list(extra)] = 1
+    return bits
+
+
+def test_recovery_counts_reads_until_the_window_holds_one_extra_one():
+    # two extra ones: every 64-read window that holds both is 2/64 high
+    bits = three_of_four_with_extra_ones(103, 107)
+    assert measure.recovery_cycles(bits, 101, 300, 0.75, 64) == 166 - 101 + 1
+
+
+def test_recovery_in_a_window_half_as_long_allows_no_extra_one():
+    bits = three_of_four_with_extra_ones(103, 107)
+    assert measure.recovery_cycles(bits, 101, 300, 0.75, 32) == 138 - 101 + 1
+
+
+def test_recovery_of_an_undisturbed_stream_is_zero():
+    assert measure.recovery_cycles(three_of_four_with_extra_ones(), 101, 300, 0.75, 64) == 0
+
+
+def test_recovery_counts_windows_that_reach_back_before_the_change():
+    bits = three_of_four_with_extra_ones(91, 95)
+    assert measure.recovery_cycles(bits, 101, 300, 0.75, 64) == 154 - 101 + 1
+
+
+def test_recovery_fails_when_the_density_stays_off():
+    bits = three_of_four_with_extra_ones()
+    bits[101:] = 1
+    with pytest.raises(measure.MeasureError, match="still"):
+        measure.recovery_cycles(bits, 101, 300, 0.75, 64)
+
+
+def test_recovery_fails_against_the_wrong_ideal():
+    with pytest.raises(measure.MeasureError, match="still"):
+        measure.recovery_cycles(three_of_four_with_extra_ones(), 101, 300, 0.25, 64)
+
+
+@pytest.mark.parametrize("start, stop", [(40, 300), (101, 160), (101, 400)])
+def test_recovery_fails_without_history_or_enough_reads(start, stop):
+    with pytest.raises(measure.MeasureError, match="reads"):
+        measure.recovery_cycles(three_of_four_with_extra_ones(), start, stop, 0.75, 64)
+
+
+def test_value_range_takes_the_span_only():
+    times = np.arange(10.0)
+    values = np.array([5.0, -1.0, 0.2, 0.4, 0.1, 0.3, 9.0, 9.0, 9.0, 9.0])
+    assert measure.value_range(times, values, 2, 6) == pytest.approx((0.1, 0.4))
+    assert measure.value_range(times, values, 1, 3) == pytest.approx((-1.0, 0.2))
+
+
+def test_value_range_fails_on_an_empty_span():
+    with pytest.raises(measure.MeasureError, match="samples"):
+        measure.value_range(np.arange(10.0), np.arange(10.0), 20, 30)
+
+
+def ramps(time, edges, start, vdd=0.85, rise=1e-9):
+    """A waveform from level start that changes to the other rail at each edge time,
+    over rise."""
+    points, level = [(0.0, start)], start
+    for edge in edges:
+        points += [(edge, level), (edge + rise, vdd - level)]
+        level = vdd - level
+    points.append((time[-1], level))
+    return np.interp(time, *zip(*points))
+
+
+def speed_run(latched_edges, pin_edges=(100.75e-6, 200.75e-6), cycles=300, period=1e-6, latched_start=0.0):
+    """Pin, latched speed and p1e, p1e high from 2 % to 48 % of each period."""
+    p1e_edges = sorted([(k + 0.02) * period for k in range(cycles)] + [(k + 0.48) * period for k in range(cycles)])
+    breaks = list(p1e_edges) + list(pin_edges) + list(latched_edges)
+    time = np.unique(np.concatenate([np.arange(cycles * 40) * period / 40, breaks, np.array(breaks) + 1e-9]))
+    return (time, ramps(time, pin_edges, 0.0), ramps(time, latched_edges, latched_start),
+            ramps(time, p1e_edges, 0.0))
+
+
+def test_latch_delay_leaves_out_the_power_up_change_in_the_first_cycle():
+    time, pin, latched, p1e = speed_run([0.023e-6, 101.023e-6, 201.023e-6], latched_start=0.85)
+    delays = measure.latch_delays(time, pin, latched, p1e, 0.85)
+    assert [delay for _, _, delay in delays] == pytest.approx([3e-9, 3e-9], abs=1e-12)
+
+
+def test_latch_delay_fails_on_a_power_up_level_held_past_the_first_cycle():
+    time, pin, latched, p1e = speed_run([1.023e-6, 101.023e-6, 201.023e-6], latched_start=0.85)
+    with pytest.raises(measure.MeasureError, match="second phase rise"):
+        measure.latch_delays(time, pin, latched, p1e, 0.85)
+
+
+def test_latch_delay_is_read_from_the_first_p1e_rise_after_the_pin():
+    time, pin, latched, p1e = speed_run([101.023e-6, 201.0245e-6])
+    delays = measure.latch_delays(time, pin, latched, p1e, 0.85)
+    assert [edge for _, edge, _ in delays] == ["rise", "fall"]
+    assert [pin_time for pin_time, _, _ in delays] == pytest.approx([100.7505e-6, 200.7505e-6])
+    assert [delay for _, _, delay in delays] == pytest.approx([3e-9, 4.5e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("latched_edges", [[100.76e-6, 201.023e-6],     # transparent in p2
+                                           [101.023e-6, 200.49e-6],     # at the fall of p1e
+                                           [101.023e-6, 202.023e-6],    # a cycle late
+                                           [101.023e-6],                # never lowered
+                                           [101.023e-6, 201.023e-6, 250.1e-6],
+                                           [50.02e-6, 50.05e-6, 101.023e-6, 201.023e-6]])  # a runt in the hold
+def test_latch_delay_fails_on_a_change_at_another_edge(latched_edges):
+    time, pin, latched, p1e = speed_run(latched_edges)
+    with pytest.raises(measure.MeasureError):
+        measure.latch_delays(time, pin, latched, p1e, 0.85)
+
+
+def test_latch_delay_fails_on_an_inverted_output():
+    time, pin, latched, p1e = speed_run([101.023e-6, 201.023e-6])
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.latch_delays(time, pin, 0.85 - latched, p1e, 0.85)
+
+
+def test_latch_delay_fails_when_the_pin_never_changes():
+    time, pin, latched, p1e = speed_run([101.023e-6, 201.023e-6])
+    with pytest.raises(measure.MeasureError, match="never"):
+        measure.latch_delays(time, np.zeros_like(pin), latched, p1e, 0.85)
+
+
+def write_speedchange_run(folder):
+    overdrives = np.array([0.03, 0.03, 0.03, -0.09] * 76)
+    overdrives[[103, 107]] = 0.03
+    write_modulator_run(folder, overdrives)
+    time, pin, latched, p1e = speed_run([101.023e-6, 201.023e-6], cycles=304)
+    write_table(folder / "speed.txt", time, pin, latched, p1e)
+
+
+def test_speedchange_post_prints_recovery_and_the_latch_edge(tmp_path):
+    write_speedchange_run(tmp_path)
+    done = run_post("speedchange", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.5")
+    assert done.returncode == 0, done.stderr
+    assert "window_cycles = 64" in done.stdout
+    assert "raise1_recovery_cycles = 66" in done.stdout
+    assert "lower2_recovery_cycles = 0" in done.stdout
+    assert "raise1_latch_after_p1e_ns = 3.000" in done.stdout
+    assert "raise1_out_low_before_mv = 335.00" in done.stdout
+    assert "raise1_out_high_after_mv = 455.00" in done.stdout
+
+
+def test_speedchange_post_fails_without_the_speed_log(tmp_path):
+    write_speedchange_run(tmp_path)
+    (tmp_path / "speed.txt").unlink()
+    done = run_post("speedchange", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.5")
+    assert done.returncode != 0
+    assert "speed.txt is missing" in done.stderr
+
+
+def test_speedchange_post_fails_on_a_garbled_speed_log(tmp_path):
+    write_speedchange_run(tmp_path)
+    (tmp_path / "speed.txt").write_text("0 0 0 0.1 0 x\n1 0 1 0.2 1 y\n")
+    done = run_post("speedchange", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.5")
+    assert done.returncode != 0
+    assert "error:" in done.stderr

@@ -3,6 +3,7 @@
 # ==========================================================================
 import dataclasses
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -240,3 +241,210 @@ def test_gain_table_of_a_flat_output_fails():
     gate = np.linspace(0.3, 0.8, 201)
     with pytest.raises(characterise.MeasureError):
         characterise.gain_table(gate, np.full(gate.size, 0.85), 0.9)
+
+
+# ---- Open-loop integrator characterisation -------------------------------------------
+
+def synthetic_run(gain=0.25, offset=5e-3, memory=0.01, level=0.53, vdd=0.85, leak=None, ratio=None):
+    """Outputs of the model's integrator driven by the characterisation pattern."""
+    import characterise
+    bits = characterise.bit_pattern(22)
+    dacs = vdd * bits.astype(float)
+    outputs = [0.45]
+    for index in range(1, bits.size):
+        lost = 0.0 if leak is None else leak[index - 1]
+        scale = 1.0 if ratio is None else ratio[index - 1]
+        outputs.append(outputs[-1] - lost + gain * scale * (level - dacs[index] + offset)
+                       + memory * (dacs[index] - dacs[index - 1]))
+    return np.array(outputs), dacs
+
+
+def test_pattern_is_fixed_and_separates_every_term():
+    import characterise
+    bits = characterise.bit_pattern(characterise.INTEGRATOR_CYCLES + 1)
+    assert np.array_equal(bits, characterise.bit_pattern(characterise.INTEGRATOR_CYCLES + 1))
+    fitted = bits[characterise.WARM - 1:characterise.INTEGRATOR_CYCLES]
+    pairs = characterise.transitions(fitted)
+    assert pairs[1] + pairs[2] >= 4 and pairs[0] + pairs[3] >= 4
+    assert min(pairs) >= 1
+    assert abs(fitted.mean() - (1 + characterise.PATTERN_INPUT) / 2) < 0.1
+    # the ideal loop's state, in units of full scale, stays within 3.5 of its span
+    state = np.cumsum(characterise.PATTERN_INPUT - (2 * bits - 1))
+    assert state.max() - state.min() <= 3.5
+
+
+def test_transitions_count_each_pair():
+    import characterise
+    assert characterise.transitions([0, 0, 1, 1, 0]) == [1, 1, 1, 1]
+    assert characterise.transitions([1, 1, 1]) == [0, 0, 0, 2]
+    assert characterise.transitions([1, 0, 0, 0]) == [2, 0, 1, 0]
+
+
+def test_bit_line_holds_each_bit_through_its_p2():
+    import characterise
+    per, vdd = 50e-6, 0.85
+    bits = np.array([1, 0, 0, 1, 1])
+    points = np.array([[float(value) for value in point.split()]
+                       for point in characterise.bit_pwl(bits, vdd, per).split("\n+ ")])
+    assert np.all(np.diff(points[:, 0]) > 0)
+    # p2 of bit k runs from (k - 1/4) to (k + 1/4) periods
+    for index, bit in enumerate(bits):
+        for at in (index - 0.2, index, index + 0.2):
+            if at >= 0:
+                assert np.interp(at * per, points[:, 0], points[:, 1]) == pytest.approx(vdd * bit)
+    # each change takes its 5 ns edge in the middle of p1
+    changes = points[2::2, 0]
+    assert changes == pytest.approx(per * (np.arange(1, bits.size) - 0.5))
+
+
+@pytest.mark.parametrize("gain, offset, memory", [(0.25, 5e-3, 0.01), (0.5, 5e-3, 0.01),
+                                                   (0.25, -5e-3, 0.01), (0.25, 5e-3, 0.0)])
+def test_step_fit_recovers_a_known_integrator(gain, offset, memory):
+    import characterise
+    outputs, dacs = synthetic_run(gain, offset, memory)
+    found = characterise.fit_steps(outputs, dacs, 0.53, np.ones(outputs.size - 1, bool))
+    assert found[0] == pytest.approx(gain, rel=1e-9)
+    assert found[1] == pytest.approx(offset, abs=1e-9)
+    assert found[2] == pytest.approx(memory, abs=1e-9)
+    assert found[3] < 1e-9
+    assert found[4] < 1e-9
+
+
+def test_memory_error_follows_the_scatter_of_the_steps():
+    import characterise
+    outputs, dacs = synthetic_run()
+    draw = np.random.default_rng(8).normal(0, 1, outputs.size - 1)
+    used = np.ones(outputs.size - 1, bool)
+    errors = []
+    for scatter in (1e-3, 2e-3):
+        noisy = outputs + np.concatenate([[0.0], np.cumsum(scatter * draw)])
+        errors.append(characterise.fit_steps(noisy, dacs, 0.53, used)[4])
+    # 1 mV of step scatter over DAC steps of 0.85 V: of the order of 1 mV / 0.85 V / 4
+    assert 2e-4 < errors[0] < 2e-3
+    assert errors[1] / errors[0] == pytest.approx(2, rel=1e-6)
+
+
+def test_step_fit_takes_out_the_leakage_and_the_gain_ratio():
+    import characterise
+    rng = np.random.default_rng(3)
+    leak = 4e-4 + rng.uniform(-2e-4, 2e-4, 21)
+    ratio = rng.uniform(0.97, 1.01, 21)
+    outputs, dacs = synthetic_run(0.24, -3e-3, 0.008, leak=leak, ratio=ratio)
+    used = np.ones(outputs.size - 1, bool)
+    gain, offset, memory, _, _ = characterise.fit_steps(outputs, dacs, 0.53, used, leak, ratio)
+    assert (gain, offset, memory) == pytest.approx((0.24, -3e-3, 0.008), abs=1e-9)
+    # without them the offset is off by about 4e-4 / 0.24, 1.7 mV
+    assert abs(characterise.fit_steps(outputs, dacs, 0.53, used)[1] + 3e-3) > 1e-3
+
+
+def test_step_fit_refuses_an_inseparable_or_garbled_run():
+    import characterise
+    vdd = 0.85
+    alternating = vdd * (np.arange(22) % 2)
+    outputs = 0.45 + 0.1 * (np.arange(22) % 2)
+    used = np.ones(21, bool)
+    with pytest.raises(characterise.MeasureError, match="repeats"):
+        characterise.fit_steps(outputs, alternating, 0.53, used)
+    good_outputs, dacs = synthetic_run()
+    broken = good_outputs.copy()
+    broken[4] = np.nan
+    with pytest.raises(characterise.MeasureError):
+        characterise.fit_steps(broken, dacs, 0.53, used)
+    with pytest.raises(characterise.MeasureError):
+        characterise.fit_steps(good_outputs[:-1], dacs, 0.53, used)
+    # a swapped DAC sign gives a negative step gain, which is refused
+    with pytest.raises(characterise.MeasureError, match="not a gain"):
+        characterise.fit_steps(good_outputs, vdd - dacs, 0.53, used)
+
+
+def test_middle_input_of_a_known_inverter():
+    import characterise
+    vdd = 0.9
+    gate = np.linspace(0.3, 0.8, 2001)
+    out = vdd / 2 + 0.44 * np.tanh(-40 * (gate - 0.64) / 0.44)
+    assert characterise.middle_input(gate[::-1], out[::-1], vdd) == pytest.approx(0.64, abs=1e-4)
+    shifted = vdd / 2 + 0.44 * np.tanh(-40 * (gate - 0.55) / 0.44)
+    assert characterise.middle_input(gate, shifted, vdd) == pytest.approx(0.55, abs=1e-4)
+    with pytest.raises(characterise.MeasureError):
+        characterise.middle_input(gate, np.full(gate.size, 0.85), vdd)
+    with pytest.raises(characterise.MeasureError):
+        characterise.middle_input(gate, vdd - out, vdd)
+
+
+def test_integrator_nodes_in_the_drawn_and_the_schematic_cell(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt integrator vin dac vinv out vss\n"
+                    "X7 n1 gate out vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.8\n"
+                    "X9 sum out sky130_fd_pr__cap_mim_m3_1 l=7.07 w=7.07\n.ends\n")
+    assert spice.integrator_node(flat, "xint", "gate") == "xint.gate"
+    assert spice.integrator_node(flat, "xint", "sum") == "xint.sum"
+    with pytest.raises(spice.MeasureError):
+        spice.integrator_node(flat, "xint", "track")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text((ROOT / "cells" / "integrator.spice").read_text())
+    assert spice.integrator_node(schematic, "xint", "gate") == "xint.xnet.gate"
+
+
+def test_comparator_instance_follows_the_cell_ports():
+    import characterise
+    ports = re.search(r"(?m)^\.subckt\s+comparator\s+(.*)$", (ROOT / "cells" / "comparator.spice").read_text())[1]
+    line = characterise.comparator_instance("xcmp", "out", "cbit", "cbitb")
+    assert line.split()[-1] == "comparator"
+    assert len(line.split()) - 2 == len(ports.split())
+
+
+# ---- Model against a recorded transistor density ---------------------------------------
+
+def recorded_case():
+    import tomllib
+    case = tomllib.loads((ROOT / "tests" / "cases" / "model_typical_slow.toml").read_text())
+    values = {name: (np.array(value, float) if isinstance(value, list) else value)
+              for name, value in case["parameters"].items()}
+    return loop.Parameters(**values), case
+
+
+def model_errors(parameters, case):
+    errors = []
+    for dc_input, ones in zip(case["transistor"]["dc_input"], case["transistor"]["ones"]):
+        errors.append(abs(loop.ones_density(parameters, dc_input, seed=1) - ones / 256))
+    return errors
+
+
+def test_recorded_parameters_give_the_measured_model_error():
+    parameters, case = recorded_case()
+    assert model_errors(parameters, case) == pytest.approx(case["model"]["model_error"], abs=1e-6)
+
+
+@pytest.mark.parametrize("broken", [
+    {"gains": "divided"},                 # amplifier gain a twentieth of its own above 1
+    {"integrator_offset": +0.020},        # offset 20 mV high
+    {"integrator_offset": -0.020},        # and low
+    {"step_gain": 4},                     # CF a quarter of its size
+    {"dac_low": 0.05},                    # DAC low level 50 mV above ground
+    {"dac_high": -0.05},                  # DAC high level 50 mV below the supply
+])
+def test_one_broken_parameter_misses_the_agreement(broken):
+    parameters, case = recorded_case()
+    (name, change), = broken.items()
+    if name == "gains":
+        value = 1 + (parameters.gains - 1) / 20
+    elif name == "step_gain":
+        value = parameters.step_gain * change
+    else:
+        value = getattr(parameters, name) + change
+    faulty = dataclasses.replace(parameters, **{name: value})
+    assert max(model_errors(faulty, case)) > 0.01
+
+
+# ---- Agreement bench speed --------------------------------------------------------------
+
+def test_agreement_runs_slow_mode_unless_signoff_sets_the_speed(monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import agreement
+    monkeypatch.delenv("SIGNOFF_SPEED", raising=False)
+    assert agreement.speed_setting() == 0
+    monkeypatch.setenv("SIGNOFF_SPEED", "1")
+    assert agreement.speed_setting() == 1
+    monkeypatch.setenv("SIGNOFF_SPEED", "fast")
+    with pytest.raises(agreement.measure.MeasureError):
+        agreement.speed_setting()

@@ -12,14 +12,15 @@ amplifier in weak inversion. The amplifier has no tail current, so its gain foll
 supply, corner and temperature. CH stores the amplifier's own input error in p1 and sits
 in series with its input in p2, so the error cancels and the integrator leaks as 1/A²
 rather than 1/A. The switches at the Vinv nodes are driven by a boosted clock made from
-vdd inside the integrator, and the comparator decides on the fall of p2 and holds the
-bit as charge until the DAC has used it. The blocks in the vdd domain are built at
-transistor level, and the integrator core (its amplifier, switches, boosters and MIM
-array) is drawn by one gdstk script, `layout/integrator.py`; every whole-circuit run
-simulates its extracted netlist. A discrete-time Python model of the loop (`model/`) takes
-its parameters from block simulations at each corner and gives the SNDR rows. The sinc²
-decimator (`rtl/decimator.sv`) is checked by an Icarus testbench (`tb/`) and placed and
-routed by the stock OpenROAD flow on sky130_fd_sc_hd (`flow/`).
+vdd inside the integrator. The comparator takes its decision as charge at the fall of
+p2e and passes it to the bit in p1, where it is held as charge until the DAC has used
+it. The blocks in the vdd domain are built at transistor level, and the integrator core
+(its amplifier, switches, boosters and MIM array) is drawn by one gdstk script,
+`layout/integrator.py`; every whole-circuit run simulates its extracted netlist. A
+discrete-time Python model of the loop (`model/`) takes its parameters from block
+simulations at each corner and gives the SNDR rows. The sinc² decimator
+(`rtl/decimator.sv`) is checked by an Icarus testbench (`tb/`) and placed and routed by
+the stock OpenROAD flow on sky130_fd_sc_hd (`flow/`).
 
 ```
            vdd domain (0.8 V to 0.9 V)                                  vdd_logic domain (1.8 V)
@@ -29,14 +30,17 @@ routed by the stock OpenROAD flow on sky130_fd_sc_hd (`flow/`).
           │  └──vinv◄── vinv_ref                                                     │
  clk ─R─► clock_gen ──p1 p2 (and early, inverted copies)──► integrator, comparator   │
           └─────────────────────────────────────────────► level_shifter ──clk_logic─┘
- speed ─► inverter_amp, vinv_ref (legs 2 to 16)                rst_n ─► decimator
+ speed ─► speed_latch ──► inverter_amp, vinv_ref (legs 2 to 16)  rst_n ─► decimator
 ```
 
 ## Results
 
-The table below is the specification table of the sign-off run of these sources, made
-from that run's figures by `benches/results_table.py`; the datasheet
-(`doc/datasheet.rst`) carries the same table. Whole-circuit figures come from the
+The table below is the specification table of the sign-off run of a9d7fa2, made from
+that run's figures by `benches/results_table.py`; the datasheet (`doc/datasheet.rst`)
+carries the same table. Since that run the comparator, the boosters' pump capacitors, the
+amplifier's source switches and pull-up, the speed flip-flop, the model's
+characterisation and the largest time step have changed, so the table gives the earlier
+cells' figures; `doc/design_notes.rst` section 12 gives the runs of the present cells. Whole-circuit figures come from the
 extracted integrator core with the other blocks' schematics, the amplifier and loop
 figures from schematics, and the SNDR rows from the behavioural model with parameters
 from block runs at the same corner.
@@ -93,14 +97,26 @@ the sky130A kit under `$PDK_ROOT`, and `signoff`):
 
 Both install the pinned Python packages of `requirements.txt` first (`make deps`), and
 `make signoff` draws the integrator core first (`make layout`, which writes
-`build/gds/integrator.gds`) and signs it off alone (`signoff/integrator.toml`: DRC in
-KLayout and Magic, LVS, extraction and the step error on the extracted core) before the
-whole modulator.
-`make sim BENCH=amp CORNER=slow_cold` runs one bench at one corner while designing;
-`make decimator` and `make flow` run the decimator's testbench and its flow alone.
-Outside CI, `make crossings` runs the short benches at the skewed and mixed corners,
-`make stepcheck` compares a whole-circuit run at the sign-off time step with one four
-times finer, and `python3 benches/plots.py` makes the datasheet's performance plots.
+`build/gds/integrator.gds`) and signs off the drawn core alone (`signoff/integrator.toml`:
+DRC in KLayout and Magic, LVS, extraction and the step error on the extracted core), the
+whole modulator (`signoff/fagusdelta.toml`) and the crossing at fs, 0.8 V, 70 °C, where
+low-threshold leakage is largest (`signoff/crossings.toml`). `.ci/run` starts the three
+configurations side by side.
+
+While designing, `make sim BENCH=amp CORNER=slow_cold` runs one bench at one corner, and
+`make decimator` and `make flow` run the decimator's testbench and its flow alone. The
+longer runs below stay outside CI, and their results, failures too, are recorded in
+`doc/design_notes.rst`.
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | The short benches and the whole modulator at the seven crossings of the operating range, both modes |
+| `make stepcheck` | The whole modulator at the sign-off step, half of it and a quarter of it (`CORNER=slow_cold`, `STEPS=100` to try another step) |
+| `make agreement-fast` | The model against the transistors in fast mode at the three corners |
+| `make speedchange` | The speed pin raised and lowered in mid-record at 20 kHz |
+| `make speedhold` | The speed flip-flop's held levels at the slow and hot corners |
+| `python3 benches/plots.py` | The datasheet's performance plots |
+
 The testbench needs Icarus Verilog and the flow needs OpenROAD-flow-scripts in
 `$FLOW_HOME`, both part of the `chip` image.
 
