@@ -786,19 +786,27 @@ parameter broken, the recorded typical case (``tests/cases/model_typical_slow.to
 misses by 4 to 15 counts: the amplifier gain a twentieth of its own above 1, the offset
 moved by 20 mV, the step gain four times its size, or either DAC level moved by 50 mV.
 
-10.6 The CF fault sits near the SNDR limit at typical
------------------------------------------------------
+10.6 The CF fault is caught by the step bench
+---------------------------------------------
 
 ``tests/faults/cf_one_unit.patch`` draws and writes CF as one unit, so CF equals CS and the
-integrator's step is about four times the design's. The model bench on a patched copy
-fits step gains of 0.50 to 0.69 (the steps reach the amplifier's low-gain region) and
-reads 51.5 dB, 52.0 dB and 44.9 dB in slow mode and 51.5 dB, 48.8 dB and 50.5 dB in fast
-mode at typical, slow_cold and fast_hot, against 56.7 dB to 57.7 dB without it (``signoff
-sim signoff/fagusdelta.toml model --corner typical,slow_cold,fast_hot --at speed=0,1``,
-2026-12-23). The fault is therefore aimed at sndr_slow, which it fails at fast_hot by
-5 dB. A negative CDS memory within two standard errors of zero is taken as zero, because
-the faulted typical run fitted −0.0013 with a standard error of 0.0099 and the bench
-would otherwise have stopped.
+integrator's step is about four times the design's. On the cells of 2026-12-22 the model
+bench on a patched copy fitted step gains of 0.50 to 0.69 (the steps reach the amplifier's
+low-gain region) and read 44.9 dB at fast_hot in slow mode, so the fault was aimed at
+sndr_slow. After the amplifier's switches and pull-up changed (12.4) the same runs read
+51.4 dB, 51.5 dB and 50.3 dB in slow mode and 51.3 dB, 51.1 dB and 50.0 dB in fast mode at
+typical, slow_cold and fast_hot, against 56.1 dB to 57.9 dB in slow mode without it
+(``signoff sim signoff/fagusdelta.toml model --at speed=0`` and ``--at speed=1`` on a
+patched copy and on the project, schematic, 2026-12-23). The fault still moves every SNDR
+figure by about 6 dB, but no longer below the 50 dB limit, so sndr_slow no longer catches it.
+
+The shortest row that does is settling_fast. With CF at one unit the feedback factor
+falls and the step grows fourfold, and the step error at slow_cold in fast mode reads
+1.508 % against the 1 % limit (``signoff sim signoff/fagusdelta.toml integrator_step
+--corner slow_cold --at speed=1`` on the patched copy, extracted core) and 0.45 % without
+it. The fault is aimed there. A negative CDS memory within two standard errors of zero is
+taken as zero, because the faulted typical run fitted −0.0013 with a standard error of
+0.0099 and the bench would otherwise have stopped.
 
 11 Sign-off run time
 ====================
