@@ -4,9 +4,10 @@ fagusdelta modulator bench
 * ==========================================================================
 .include ../cells/modulator.spice
 .param speed=1 dc_input=0.25
-* largest step a fiftieth of the period: at typical and slow_cold, a quarter of full
-* scale, both modes, no bit was decided against its input at this step (make stepcheck)
-.param steps=50
+* Largest step a hundredth of the period. At a fiftieth, bits turned within the p2
+* that used them at fast_hot in slow mode (one solver step across the comparator's
+* swing), so that step fails the decision check.
+.param steps=100
 .param per={speed > 0.5 ? 3.125u : 50u}
 
 * ---- Supplies ----------------------------------------------------------------

@@ -236,11 +236,12 @@ in ``signoff/pending``.
      - No planted circuit fault moved a model figure: CH returned to the summing node
        moves sndr_fast by 0.2 dB.
      - medium
-     - The CH fault stays, listed as a miss; CF drawn as one unit is planted against
-       the SNDR row.
-     - ``tests/faults/cf_one_unit.patch`` against its SNDR row (built). Caught at fast_hot (44.9 dB in
-       slow mode, before the last comparator and amplifier changes); the CH fault stays
-       listed in ``signoff/pending``.
+     - The CH fault stays, listed as a miss; CF drawn as one unit is planted as the
+       slip that moves the SNDR figures.
+     - ``tests/faults/cf_one_unit.patch`` (built). It moves sndr_slow and sndr_fast by about
+       6 dB on the present cells but leaves them above 50 dB, so it is aimed at
+       settling_fast, the shortest row that it fails (1.508 % at slow_cold, design notes
+       10.6); the CH fault stays listed in ``signoff/pending``.
    * - C7
      - At typical in slow mode with the largest step at a hundredth of the period, a
        decision at +84.9 mV came out zero: the hold took the latch while the next
