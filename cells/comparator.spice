@@ -105,16 +105,19 @@ cwire_tracked   tracked   vss   1f
 cwire_tracked_b tracked_b vss   1f
 
 * ---- Take ----
-* The decision is taken as charge on taken at the fall of p2e, the edge that
-* stops the copy, so from then on it lies in no loop and no time step can
-* turn it. While the switches are open the keeper drives take_mid to the level
-* of taken, so the inner switch carries no leakage through p1.
+* The decision is taken as charge on taken as p2 ends. The inner switch is a
+* standard-threshold nfet whose pumped gate falls with p2eb, a stage before p2e
+* stops the copy, so from then on the decision lies in no loop. While the
+* switches are open the keeper drives take_mid to the level of taken, so the
+* inner switch carries no leakage through p1. An lvt pair there conducted some
+* hundreds of nanosiemens at fast_hot between taken and take_mid, so with the
+* keeper it made a latch that a long solver step could turn (see the hold).
+xtake_on   p2e       p2eb      take_gate vdd       vss       comparator_booster
 xhbuf_n    hold_in   tracked_b vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ keeps the switch charge off tracked_b
 xhbuf_p    hold_in   tracked_b vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as hbuf_n, L 0.5 against leakage
 xtouter_n  take_mid  p2e       hold_in   vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
 xtouter_p  take_mid  p2eb      hold_in   vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
-xtinner_n  taken     p2e       take_mid  vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xtinner_p  taken     p2eb      take_mid  vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as touter_p
+xtinner    taken     take_gate take_mid  vss       sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum, passes both rails pumped
 xtake_c    taken     vss                           sky130_fd_pr__cap_mim_m3_1   w=2.25  l=2.25                                        $ 10 fF
 xtbuf_n    taken_b   taken     vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives the hold's 20 fF in p1
 xtbuf_p    taken_b   taken     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.68  l=0.5   ad=0.487  as=0.487  pd=3.7   ps=3.7   $ as tbuf_n, L 0.5 against leakage
@@ -131,12 +134,18 @@ cwire_taken_b   taken_b   vss   1f
 * ---- Hold ----
 * p1 passes taken onto held, which drives the bit, so the bit changes only
 * while the DAC is off the integrator. Outside p1 the keeper drives mid to the
-* level of held, so the open switch between them carries no leakage, and no
-* loop through held is closed in any phase.
+* level of held, so the open switch between them carries no leakage.
+* The hold switch is a standard-threshold nfet with its gate pumped in p1. With
+* an lvt pair, at fast_hot in slow mode and a step of a fiftieth of the period,
+* four bits turned within the p2 that used them. An off lvt switch at Vds = 0
+* conducts its leakage over the thermal voltage, some hundreds of nanosiemens
+* there, so held, bit and the keeper on mid formed a latch that one step across
+* the comparator's swing turned. An unpumped standard-threshold pair stopped
+* that but left the bit 0.4 us late at slow_cold in fast mode.
+xhold_on   p1        p1b       hold_gate vdd       vss       comparator_booster
 xpass_n    mid       p1        taken_b   vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
 xpass_p    mid       p1b       taken_b   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
-xhold_n    held      p1        mid       vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
-xhold_p    held      p1b       mid       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
+xhold      held      hold_gate mid       vss       sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ passes both rails pumped
 xhold_c    held      vss                           sky130_fd_pr__cap_mim_m3_1   w=3.2   l=3.2                                         $ 20 fF
 xkeep_pa   keep_p    bit       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, off in p1
 xkeep_pb   mid       p1        keep_p    vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ as keep_pa
