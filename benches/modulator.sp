@@ -4,9 +4,9 @@ fagusdelta modulator bench
 * ==========================================================================
 .include ../cells/modulator.spice
 .param speed=1 dc_input=0.25
-* Largest step a hundredth of the period. At a fiftieth, bits turned within the p2
-* that used them at fast_hot in slow mode (one solver step across the comparator's
-* swing), so that step fails the decision check.
+* Largest step a hundredth of the period. A fiftieth moved the integrator output at
+* the decision edges by 1.08 mV against a hundredth at slow_cold in slow mode, over
+* the 0.5 mV that a step may move it (make stepcheck).
 .param steps=100
 .param per={speed > 0.5 ? 3.125u : 50u}
 

@@ -923,6 +923,41 @@ wrong decision at 2 mV or more in any of the sixteen runs; the worst sample's ma
 comparator bench's errors, 2026-12-23). At fs, 0.8 V, 70 C the bench decides both 1 mV
 inputs wrong and every larger one right, with a margin 6.7 times the spread.
 
+12.6 Leaky switches made latches around the held decision
+---------------------------------------------------------
+
+In the clean-clone run of f9458d7 three agreement runs at fast_hot in slow mode (dc_input
+0, 0.4 and 0.8) stopped on bits that changed within the p2 that used them. The modulator
+bench repeats the case (``signoff sim signoff/fagusdelta.toml modulator --corner fast_hot
+--at speed=0 --at dc_input=0``, extracted core, a fiftieth of the period): four bits turned
+4 to 21 us into p2, and the density error read 0.0234. With the comparator's nodes saved,
+held, mid, bit and the integrator output all moved within one 0.9 us solver step across the
+comparator's mid-p2 swing, and the same deck at a two-hundredth of the period turned none.
+Gear integration at a fiftieth turned three, and at a hundredth of the period the same cell
+turned none at dc_input 0, 0.4 and 0.8.
+
+Cause: the lvt hold pair between mid and held conducts its leakage over the thermal voltage
+when its drain and source sit together, some hundreds of nanosiemens at fast_hot. With the
+keeper driving mid from the bit, held, bit, keeper and switch made a latch whose only
+inertia was the 20 fF hold capacitor, and a step of a microsecond lets the solver settle it
+on the other side. The take switch around taken and take_mid had the same form. Attempts:
+
+1. The keeper moved from mid onto held. The same run turned 18 bits, now 50 to 130 ns into
+   p2, since a stronger keeper only deepens the latch.
+2. Standard-threshold hold and take pairs, unpumped. No bit turned at fast_hot (130 ones,
+   density error 0.0078), but at slow_cold in fast mode the bit came later than an eighth of
+   the period after p2 in 15 of the comparator bench's decisions.
+3. Each pair replaced by one standard-threshold nfet with its gate pumped by a
+   comparator_booster in p1 (hold) and in p2e (take), kept. No bit turned at fast_hot in
+   slow mode at a fiftieth of the period (130 ones, 0.0078), slow_cold in fast mode read 160
+   ones at a quarter of full scale (density error 0), and the comparator bench at slow_cold
+   and fast_hot in both modes made no wrong decision, with the bit 64 ns after p2 at
+   slow_cold and margins 18.3 times the edge spread or more. The two boosters add 0.08 uA
+   at fast_hot.
+
+The mismatch runs of 12.5 were not repeated on this cell. The take now closes with p2eb, a
+stage before p2e, which the bench's take margin (taken from p2e) does not credit.
+
 13 Sign-off run time with the present cells
 ===========================================
 
