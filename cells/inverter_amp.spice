@@ -3,7 +3,8 @@
 * ==========================================================================
 * Every leg is the same cell, and vinv_ref repeats all sixteen with the same
 * speed switching, so the reference follows the trip point in both modes.
-* Leg 1 has its source switches tied on; legs 2 to 16 follow speed.
+* Leg 1 has its source switches tied on and its ps tie off. Legs 2 to 16
+* follow speed.
 
 * ---- One leg ----------------------------------------------------------------
 .subckt inverter_leg in out on onb vdd vss
@@ -30,6 +31,12 @@ xsp2  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.
 xsp3  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xsp4  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xsp5  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* ps tie, on while the leg is off. Without it an off leg's ps follows out
+* only through its pull-up at a negative Vsg. After a falling step in slow
+* mode at fast_hot, ps still lagged out by 38 mV at the end of p2, and its
+* coupling to the gate moved out by 0.8 mV over the next 50 us. Standard
+* threshold, so the tie leaks little while its leg is on.
+xtie  ps   on   out  vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends inverter_leg
 
 * ---- Amplifier ---------------------------------------------------------------

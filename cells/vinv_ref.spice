@@ -18,6 +18,7 @@ xsp2  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.
 xsp3  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xsp4  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xsp5  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xtie  ps   on   out  vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends vinv_leg
 
 * ---- Reference ---------------------------------------------------------------

@@ -339,15 +339,17 @@ LEG_PITCH = 5.0      # widest device of a leg (4.16 um) and 0.84 um to the next
 
 
 def amplifier(lay, router, X0, Y0):
-    """Legs side by side, each a column of four devices:
+    """Legs side by side, each a column of four device rows:
         psw   pfet 9/0.25, five fingers of 1.8   source switch (gate speedb)
+              and beside it the ps tie, pfet 0.42/0.15 (gate speed)
         mp    pfet 5.4/1, three fingers of 1.8
         mn    nfet 0.9/0.8, one finger
         nsw   nfet 3/0.15, two fingers of 1.5    source switch (gate speed)
-    Leg 1's switches are tied on. The pfet switches are standard threshold,
-    every other device low threshold. The node between a device and its
-    switch is a metal-1 bar in the gap between them; gate and out are tracks
-    between the nfets and the pfets."""
+    Leg 1's switches are tied on and its tie off. The pfet switches and the
+    ties are standard threshold, every other device low threshold. The node
+    between a device and its switch is a metal-1 bar in the gap between
+    them; gate and out are tracks between the nfets and the pfets, and out
+    has one more above the switches for the ties."""
     xs = [X0 + i * LEG_PITCH for i in range(16)]
     xinv = X0 + 16 * LEG_PITCH + 0.4
     xend = xinv + 1.6
@@ -358,7 +360,7 @@ def amplifier(lay, router, X0, Y0):
     y_mp = mid_edge + 2 * TRACK_PITCH + 0.2 + 0.58
     y_psw = y_mp + 1.8 + 0.9
     top_edge = y_psw + 1.8 + 0.58 + 0.2
-    y_nt = top_edge + 3 * TRACK_PITCH + 0.35   # well tap rail (vdd)
+    y_nt = top_edge + 4 * TRACK_PITCH + 0.35   # well tap rail (vdd)
 
     bot, mid, top, ps_bars, ns_bars = [], [], [], [], []
     for i, x in enumerate(xs):
@@ -373,6 +375,9 @@ def amplifier(lay, router, X0, Y0):
         mid += [s for s in st if s.net != 'ps']
         ps = [s for s in st if s.net == 'ps']
         st, _ = mos(lay, x, y_psw, 1.8, 0.25, 5, ('vdd', 'ps'), ('up', 'down'), onb, 'top', 'p')
+        top += [s for s in st if s.net != 'ps']
+        ps += [s for s in st if s.net == 'ps']
+        st, _ = mos(lay, x + 3.6, y_psw, 0.42, 0.15, 1, ('ps', 'out'), ('down', 'up'), on, 'top', 'p')
         top += [s for s in st if s.net != 'ps']
         ps_bars.append(ps + [s for s in st if s.net == 'ps'])
     # speed inverter
@@ -393,10 +398,13 @@ def amplifier(lay, router, X0, Y0):
     router.band(mid, ['out', 'gate'], mid_edge, 'up')
     rail = tap_rail(lay, x0, xend, y_nt, 'n')
     router.track('vdd', y_nt, rail[0], rail[1])
-    router.band(top, ['speedb', 'speed', 'vss'], top_edge, 'up', rails={'vdd': y_nt})
+    router.band(top, ['speedb', 'speed', 'vss', 'out'], top_edge, 'up', rails={'vdd': y_nt})
 
     lay.rect(LVTN, x0, y_nsw - 0.18, xend, y_mn + 0.9 + 0.18)
     lay.rect(LVTN, x0, y_mp - 0.18, xend, y_mp + 1.8 + 0.18)
+    # A tie stands 0.6 um from its switch, too close for implants of their
+    # own, so one implant covers the switch row.
+    lay.rect(PSDM, X0 - 0.125, y_psw - 0.125, xs[-1] + 3.6 + 0.73 + 0.125, y_psw + 1.8 + 0.125)
     lay.rect(NWELL, x0 - 0.5, y_mp - 0.4, xend + 0.5, y_nt + 0.6)
     return xend + 0.5, y_nt + 0.6
 
