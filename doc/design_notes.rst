@@ -958,6 +958,37 @@ on the other side. The take switch around taken and take_mid had the same form. 
 The mismatch runs of 12.5 were not repeated on this cell. The take now closes with p2eb, a
 stage before p2e, which the bench's take margin (taken from p2e) does not credit.
 
+12.7 The off legs' pull-up sources lagged the output
+----------------------------------------------------
+
+In the clean-clone run of f9458d7 the step error at fast_hot in slow mode read 1.023 % on
+the extracted core (1.0096 % on the core alone). The error lay in p2 itself (p2 residual
+1.006 %): over a stretched p2 the output crept by 0.8 mV between 25 us and 75 us, with a
+time constant near 30 us. In slow mode the source node of each off leg's pull-up (ps)
+floats between its standard-threshold switch and the pull-up, whose Vsg is negative after a
+falling step, so ps followed the output only with a long tail. At fast_hot it still lagged
+by 38 mV at the end of p2, and its coupling of about 0.5 fF a leg to the gate, two thirds of
+it drawn wiring, took charge from the gate node. Rising steps settle within 10 us, which is
+why a schematic run that happened to see a rising step showed little.
+
+Attempts, on a copy of the step deck with the extracted netlist edited (creep of the output
+over the last 15 us of a stretched p2 after a 92 mV falling step, 0.80 mV to 0.84 mV
+before): a pull-up at L 0.9 gave 0.78 mV; the gate-to-ps wiring removed from the extraction
+gave 0.28 mV; the pfet switch moved to the drain side gave 0.034 mV but would starve the
+leg at 0.8 V; a standard-threshold 0.42/0.15 pfet that ties ps to the output while its leg
+is off gave 0.024 mV and was kept. A low-threshold tie at L 0.35 lowered the gain at fs,
+0.8 V, 70 C to 25.0 dB. The tie went into the amplifier, the replica and the drawing.
+
+With the tie the step error reads 0.0589 % and 0.0051 % at typical, 0.501 % and 0.471 % at
+slow_cold, and 0.0687 % and 0.0138 % at fast_hot (slow and fast mode, ``signoff sim
+signoff/fagusdelta.toml integrator_step --corner typical,slow_cold,fast_hot --at
+speed=0,1``, extracted core), and 0.0734 % at fast_hot in slow mode with the largest step
+halved. At slow_cold in slow mode it rose from 0.22 %, because the tied nodes now load the
+output. The gain is unchanged (28.37 dB worst at the sign-off corners, 26.63 dB at the
+crossings, schematic), and so are the loop margins and the crowbar current. The loop bench
+still carries the lumped wiring of the earlier drawing, without the added output track and
+ties.
+
 13 Sign-off run time with the present cells
 ===========================================
 
