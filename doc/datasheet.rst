@@ -208,10 +208,8 @@ section 11.
 6 Specification
 ===============
 
-The table below is that of the sign-off run of a9d7fa2. The comparator, the boosters, the
-amplifier's switches and pull-up, the speed flip-flop, the model's characterisation and the
-largest time step have changed since, so its figures are of the earlier cells; section 8
-and ``doc/design_notes.rst`` section 12 give the runs of the present cells.
+The table below is that of the clean-clone sign-off run of 9fa06cc (``.ci/run``,
+2026-12-23), on the present cells.
 
 .. include:: results.rst
 
@@ -220,11 +218,10 @@ and ``doc/design_notes.rst`` section 12 give the runs of the present cells.
 
 Power is the mean current from vdd times vdd over the 288 cycles of the density run at
 a quarter of full scale, on the extracted core; the decimator and the level shifters'
-1.8 V side are excluded. The figures below come from the sign-off run of commit a9d7fa2
-(``.ci/run``, 2026-12-22), before the amplifier's last change; the specification gives
-power at the typical corner only. With the present amplifier the whole modulator drew
-0.449 µW and 5.54 µW at typical (``signoff sim signoff/fagusdelta.toml modulator --corner
-typical``, 2026-12-23, before the comparator's last change).
+1.8 V side are excluded. The specification gives power at the typical corner only, where
+the clean-clone sign-off run of 9fa06cc (2026-12-23) read the figures below. The fast_hot
+row is from the earlier run of a9d7fa2, since the present run measures power at typical
+only; section 8 gives the maximum over the operating range.
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +230,9 @@ typical``, 2026-12-23, before the comparator's last change).
      - 20 kHz
      - 320 kHz
    * - typical (limit 2 µW and 20 µW)
-     - 0.63 µW
-     - 7.1 µW
-   * - fast_hot
+     - 0.447 µW
+     - 5.58 µW
+   * - fast_hot (a9d7fa2, earlier cells)
      - 9.7 µW
      - 62.6 µW
 
@@ -248,39 +245,48 @@ amp bench on the schematic and held by no row, is about 0.19 µA (one leg) and 2
 =================
 
 The specification's ranges are 0.8 V to 0.9 V of vdd and 0 °C to 70 °C. Besides the three
-sign-off corners, the blocks are run at seven crossings inside those ranges: ss at 70 °C;
-ff at 0.8 V and 70 °C or 0 °C; sf and fs at 0.8 V and 70 °C; and typical devices with high
-passives at 0.8 V and 0 °C or low passives at 0.9 V and 70 °C. At fs, 0.8 V, 70 °C the
-amplifier trips highest (Vinv 0.56 V) and low-threshold leakage is largest, so the whole
-modulator and the comparator are held to the specification's limits there in every sign-off
-run (``signoff/crossings.toml``). The results on the present cells are listed below.
+sign-off corners, the blocks and the whole modulator are run at seven crossings inside
+those ranges: ss at 70 °C; ff at 0.8 V and 70 °C or 0 °C; sf and fs at 0.8 V and 70 °C; and
+typical devices with high passives at 0.8 V and 0 °C or low passives at 0.9 V and 70 °C. At
+fs, 0.8 V, 70 °C the amplifier trips highest (Vinv 0.56 V) and low-threshold leakage is
+largest, so the whole modulator and the comparator are held to the specification's limits
+there in every sign-off run (``signoff/crossings.toml``). The table below gives the worst
+figure over the seven crossings and both modes, from ``make crossings`` on the present
+cells (2026-12-23); ``doc/design_notes.rst`` 8.2 gives every crossing.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Result at the crossings
-     - Source and run
-   * - Whole modulator at fs, 0.8 V, 70 °C
-     - density error 0.0156 in both modes (limit 0.02), no bit against its input
-     - extracted core, clean-clone ``.ci/run`` of f9458d7
-   * - Comparator at fs, 0.8 V, 70 °C
-     - no wrong decision at 2 mV or more in either mode; margin 6.7 times the edge spread
-     - schematic, the same run and ``signoff sim signoff/crossings.toml comparator``
+     - Worst result at the crossings
+     - Source
+   * - Whole modulator, a quarter of full scale
+     - density error 0.0156 (fs, 0.8 V, 70 °C, 20 kHz; limit 0.02), 0.0117 there at
+       320 kHz, 0.0078 or less elsewhere; no bit against its input and none unheld
+     - extracted core
+   * - Comparator
+     - no wrong decision at 2 mV or more; timing margin 6.7 times the edge spread (fs,
+       0.8 V, 70 °C), 16.8 times or more elsewhere
+     - schematic
    * - Amplifier DC gain
-     - 26.63 dB worst (fs, 0.8 V, 70 °C, slow mode); every crossing 26 dB or more
-     - schematic, ``signoff sim signoff/crossings.toml amp``, both modes
-   * - Integrator step at fs, 0.8 V, 70 °C, 320 kHz
-     - 0.009 %, top plate within 0.002 mV of Vinv
-     - extracted core, before the amplifier's last change (``doc/design_notes.rst`` 12.1)
+     - 26.63 dB (fs, 0.8 V, 70 °C, both modes); limit 26 dB
+     - schematic
+   * - Integrator loop phase margin
+     - 79.2 degrees (fs, 0.8 V, 70 °C, slow mode); Vinv loop 88.0 degrees
+     - schematic, lumped wiring
+   * - Vinv start-up
+     - 1 cycle at 20 kHz and 2 cycles at 320 kHz at every crossing
+     - extracted core
+   * - Integrator step error
+     - 0.161 % (fs, 0.8 V, 70 °C, 20 kHz; limit 1 %); input-referred offset up to 20.1 mV
+       there
+     - extracted core
 
-The whole modulator at the other six crossings and the loop, Vinv start-up and step
-benches there have not been run on the present cells; ``signoff/pending`` lists them, and
-``doc/design_notes.rst`` 8.1 gives the earlier cells' figures.
-
-Power rises with temperature and with the fast devices. In the same run the whole
-modulator drew 3.4 µW (20 kHz) and 23.2 µW (320 kHz) from vdd at fs, 0.8 V, 70 °C, against
-the typical figures of section 7 to which the specification's power limits apply.
+Power rises with temperature and with the fast devices. The specification's power limits
+apply at the typical corner (section 7). Over the range, the whole modulator drew at most
+3.44 µW at 20 kHz and 23.4 µW at 320 kHz from vdd, both at fs, 0.8 V, 70 °C, and 2.37 µW
+and 22.6 µW at ff, 0.8 V, 70 °C (modulator bench at the crossings, extracted core, same
+runs). The sign-off corner fast_hot is given in section 7.
 
 9 Decimator
 ===========

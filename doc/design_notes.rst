@@ -531,6 +531,71 @@ slow-mode p2 (``doc/design_review.rst`` C2). The switches at the Vinv nodes see 
 top plate did not recover from the bottom plate's kick within a fast-mode p1. The
 amplifier misses stand in ``signoff/pending``.
 
+8.2 Crossings of the present cells
+----------------------------------
+
+``make crossings`` was run on the present cells (comparator of 12.6 and amplifier with the
+ps tie of 12.7, largest step a hundredth of the period) on 2026-12-23, with the whole
+modulator at a quarter of full scale, in both modes at all seven crossings. The comparator
+runs were made before the ps tie went into the amplifier; they use the integrator only as
+the load on the phase lines. Whole-circuit, Vinv start-up and step figures are from the
+extracted core with the other blocks' schematics, the others from schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ones at 0.25 (20 kHz / 320 kHz)
+     - Power µW (20 kHz / 320 kHz)
+     - Comparator margin (× spread)
+     - Amplifier gain dB (worst mode)
+   * - ss, 0.8 V, 70 C
+     - 161 / 161
+     - 0.257 / 3.28
+     - 16.8
+     - 29.74
+   * - ff, 0.8 V, 70 C
+     - 162 / 162
+     - 2.37 / 22.6
+     - 20.6
+     - 26.88
+   * - ff, 0.8 V, 0 C
+     - 162 / 161
+     - 0.401 / 4.62
+     - 21.5
+     - 30.33
+   * - sf, 0.8 V, 70 C
+     - 161 / 161
+     - 0.278 / 3.46
+     - 20.1
+     - 29.67
+   * - fs, 0.8 V, 70 C
+     - 164 / 163
+     - 3.44 / 23.4
+     - 6.7
+     - 26.63
+   * - tt, high passives, 0.8 V, 0 C
+     - 160 / 161
+     - 0.121 / 1.53
+     - 19.8
+     - 30.60
+   * - tt, low passives, 0.9 V, 70 C
+     - 162 / 161
+     - 1.84 / 22.6
+     - 19.5
+     - 30.93
+
+The ideal count is 160, so the worst density error is 0.0156 (fs, 0.8 V, 70 C, slow mode),
+against 0.02. No whole-modulator run decided a bit against an overdrive above 5 mV or let a
+bit change before the DAC had used it. The comparator made no wrong decision at 2 mV or more;
+at fs, 0.8 V, 70 C it decided the two 1 mV inputs wrong in each mode, as before. The loop
+margin is 79.2 degrees or more (fs, 0.8 V, 70 C, slow mode) and the Vinv loop 88.0 degrees
+or more, and Vinv starts up within 1 cycle at 20 kHz and 2 at 320 kHz everywhere.
+The step bench read 0.161 % or less at every crossing in both modes (fs, 0.8 V, 70 C, slow
+mode), with the input-referred offset up to 20.1 mV there and 17.0 mV at ff, 0.8 V, 70 C.
+Seven of its fourteen runs first ran out of signoff's 30-minute time-out while lowered in
+priority beside the clean-clone CI run and were run again afterwards on an idle machine.
+
 9 The drawn integrator core
 ===========================
 
@@ -992,21 +1057,18 @@ ties.
 13 Sign-off run time with the present cells
 ===========================================
 
-The whole-circuit decks now step at most a fiftieth of the period. In the step-check runs
-of 2026-12-23 (typical and slow_cold, a quarter of full scale, both modes) that gave 150 to
-161 time points a cycle, against 192 to 211 at a hundredth, with the same 161 ones and no
-wrong decision in any run; the edge measure against the half step is missed at slow_cold in
-slow mode (1.08 mV), and the runs at a two-hundredth were stopped before they finished
-(``signoff/pending``, step_choice). ``.ci/run`` starts the three configurations side by
-side, the modulator's with all cores but two.
+The whole-circuit decks step at most a hundredth of the period: a fiftieth moved the
+integrator output at the decision edges by 1.08 mV against a hundredth at slow_cold in slow
+mode (``make stepcheck``, 2026-12-23), over the 0.5 mV allowed. A hundredth has not yet been
+run against a four-hundredth (``signoff/pending``, step_choice).
 
-The clean-clone ``.ci/run`` of f9458d7 with an empty HOME was started on 2026-12-23 with a
-step check and the comparator's mismatch runs still on the machine for its first 35
-minutes (lowered in priority after 20). ``signoff/crossings.toml`` ended in SIGNOFF PASS
-(its rows took 1969 s); the modulator's configuration had reached its model bench after
-63 minutes. The drawn core's and the modulator's configurations ended in SIGNOFF FAIL on rows that
-the earlier cells had met: the step error at fast_hot in slow mode (1.023 % in the
-modulator's configuration, 1.0096 % on the core alone), three slow-mode agreement runs at
-fast_hot in which bits changed before the DAC had used them, and the CF fault, which no
-longer moved sndr_slow. They stand in ``signoff/pending``. The run's full wall time and CPU
-total were not read, so the 30-minute aim is not shown as met.
+The clean-clone ``.ci/run`` of 9fa06cc with an empty HOME (2026-12-23) took 6217 s of wall
+time and 513 CPU minutes on this 8-core machine, with the step bench at seven crossings
+beside it, lowered in priority, for its first 30 minutes. The crossings' configuration
+ended in SIGNOFF PASS (rows 1666 s), the drawn core's in SIGNOFF PASS (rows 4414 s), and the
+modulator's in SIGNOFF OPEN on the listed CH fault alone (27 rows 4631 s, faults 1572 s).
+That is far over the 30-minute aim. The remainder is made of the slow-mode whole-circuit
+runs on the extracted core (15 agreement, 8 mismatch and 6 density and step runs of 10 to
+20 CPU minutes each), the comparator and step benches of both configurations, and the
+planted faults run one corner after another. None can be dropped without a row, so the
+lever left is the step, which R12 holds at a hundredth.
