@@ -1059,7 +1059,7 @@ ties.
 
 The whole-circuit decks step at most a hundredth of the period: a fiftieth moved the
 integrator output at the decision edges by 1.08 mV against a hundredth at slow_cold in slow
-mode (``make stepcheck``, 2026-12-23), over the 0.5 mV allowed. A hundredth has not yet been
+mode (``make stepcheck``, 2026-12-23, with the comparator of 12.5), over the 0.5 mV allowed. A hundredth has not yet been
 run against a four-hundredth (``signoff/pending``, step_choice).
 
 The clean-clone ``.ci/run`` of 9fa06cc with an empty HOME (2026-12-23) took 6217 s of wall
@@ -1069,6 +1069,7 @@ ended in SIGNOFF PASS (rows 1666 s), the drawn core's in SIGNOFF PASS (rows 4414
 modulator's in SIGNOFF OPEN on the listed CH fault alone (27 rows 4631 s, faults 1572 s).
 That is far over the 30-minute aim. The remainder is made of the slow-mode whole-circuit
 runs on the extracted core (15 agreement, 8 mismatch and 6 density and step runs of 10 to
-20 CPU minutes each), the comparator and step benches of both configurations, and the
-planted faults run one corner after another. None can be dropped without a row, so the
+20 CPU minutes each), the step benches of the modulator's and the drawn core's
+configurations, the comparator bench of the crossings' configuration, and the planted
+faults run one corner after another. None can be dropped without a row, so the
 lever left is the step, which R12 holds at a hundredth.
