@@ -358,7 +358,8 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 
    Integrator output through cycles 28 to 33 at typical in fast mode, extracted core,
    with the normal clock and with cycle 30 stretched to three half-periods a phase
-   (``python3 benches/plots.py step``, the step bench's deck, 2026-12-22). The spikes at
+   (``python3 benches/plots.py step``, the step bench's deck, 2026-12-23, cells of the
+   sign-off run). The spikes at
    the phase edges are the switching transients of the open loop in the non-overlap
    time; the output is read 20 ns before each edge.
 
@@ -373,7 +374,8 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 
    Model output spectrum at −6 dBFS, both modes, at the corner of the lowest SNDR, from
    the record with the lowest of the four (``python3 benches/plots.py spectrum``, model
-   bench runs at each corner, 2026-12-22).
+   bench runs at each corner on the extracted core, 2026-12-23, cells of the sign-off
+   run).
 
 .. figure:: plots/integrator_layout.png
 
@@ -388,7 +390,8 @@ point and at VDD/2 ± 0.2 V), ``loop`` (loop gain of both integrator phases, cut
 the integrator's network and its amplifier, and of the Vinv replica),
 ``integrator_step``, ``vinv_startup``, ``modulator`` (288 cycles, 256 counted at the
 1.8 V output), ``agreement`` (five inputs in slow mode, transistors and model, and in fast mode outside
-CI with ``make agreement-fast``) and ``model``. Every whole-circuit run fails any bit that disagrees with the integrator output
+CI with ``make agreement-fast``, where no point differed by more than one count at the
+three corners on 2026-12-23, design notes 10.5) and ``model``. Every whole-circuit run fails any bit that disagrees with the integrator output
 by more than 5 mV at the end of p2, or that changes before the DAC has used it. The
 decimator's testbench and flow run once. The integrator core has its own sign-off
 (``signoff/integrator.toml``: DRC in KLayout and Magic, LVS, extraction and the step error
@@ -396,10 +399,11 @@ on the extracted core at every corner).
 
 Five planted faults are applied to a copy of the project by the sign-off run. Four are
 caught: leg 1 of the amplifier without its pull-up (amplifier gain row), a CF unit wired as
-CS in the layout (LVS), CF drawn and written as one unit (sndr_slow, 44.9 dB at fast_hot
-against 57.4 dB without the fault, model bench on a patched copy with ``signoff sim
-signoff/fagusdelta.toml model --corner typical,slow_cold,fast_hot --at speed=0,1``,
-2026-12-23), and the decimator's half-history word strobed as valid (decimator bench).
+CS in the layout (LVS), CF drawn and written as one unit (settling_fast, 1.508 % at
+slow_cold against 0.45 % without the fault, ``signoff sim signoff/fagusdelta.toml
+integrator_step --corner slow_cold --at speed=1`` on a patched copy, extracted core,
+2026-12-23; the same fault moves every model SNDR figure by about 6 dB, to 50.0 dB to
+51.5 dB, which stays above the 50 dB limit), and the decimator's half-history word strobed as valid (decimator bench).
 The fifth, CH returned to the summing node in the schematic and the layout, is not caught
 by its row sndr_fast and stands in ``signoff/pending``: the open-loop characterisation
 fits a CDS memory of −0.0059 (standard error 0.0009), which the model refuses, so the

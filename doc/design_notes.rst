@@ -844,9 +844,41 @@ signoff/fagusdelta.toml agreement --corner C --at dc_input=X`` (extracted core,
      - 232 / 233
 
 No point differs by more than one count (0.0039 against the 0.01 limit). In fast mode
-(``make agreement-fast``'s runs, made one at a time at ±0.8 only) the counts were 27 / 26
-and 231 / 231 at typical, 26 / 26 and 231 / 231 at slow_cold, and 27 / 27 and 232 / 232 at
-fast_hot; the inner three inputs were not run in fast mode. With one
+(``make agreement-fast``'s runs; ±0.8 made one at a time, the inner three inputs
+with ``--at dc_input=-0.4,0,0.4`` on 2026-12-23, extracted core) the counts, transistors
+against model, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −0.8
+     - −0.4
+     - 0
+     - 0.4
+     - 0.8
+   * - typical
+     - 27 / 26
+     - 78 / 78
+     - 129 / 129
+     - 180 / 181
+     - 231 / 231
+   * - slow_cold
+     - 26 / 26
+     - 78 / 78
+     - 129 / 129
+     - 180 / 180
+     - 231 / 231
+   * - fast_hot
+     - 27 / 27
+     - 78 / 79
+     - 131 / 130
+     - 181 / 181
+     - 232 / 232
+
+No fast-mode point differs by more than one count either (0.0039). The model's block runs
+took 42.6 s to 79.3 s of CPU in these runs, three of them side by side with up to eight
+other ngspice runs. With one
 parameter broken, the recorded typical case (``tests/cases/model_typical_slow.toml``)
 misses by 4 to 15 counts: the amplifier gain a twentieth of its own above 1, the offset
 moved by 20 mV, the step gain four times its size, or either DAC level moved by 50 mV.
@@ -1020,8 +1052,13 @@ on the other side. The take switch around taken and take_mid had the same form. 
    slow_cold and margins 18.3 times the edge spread or more. The two boosters add 0.08 uA
    at fast_hot.
 
-The mismatch runs of 12.5 were not repeated on this cell. The take now closes with p2eb, a
-stage before p2e, which the bench's take margin (taken from p2e) does not credit.
+The mismatch runs of 12.5 were repeated on this cell with the ps tie of 12.7 in the
+amplifier (the comparator bench over eight fixed-seed mismatch samples at typical in each
+mode, a scratch configuration with one row on its errors, 2026-12-23): no wrong decision
+at 2 mV or more in any of the sixteen runs, and the worst sample's margin 10.5 times the
+edge spread in both modes (sample 5). One sample decided both 1 mV inputs wrong in each
+mode, which the row does not count. The take now closes with p2eb, a stage before p2e,
+which the bench's take margin (taken from p2e) does not credit.
 
 12.7 The off legs' pull-up sources lagged the output
 ----------------------------------------------------
@@ -1059,8 +1096,56 @@ ties.
 
 The whole-circuit decks step at most a hundredth of the period: a fiftieth moved the
 integrator output at the decision edges by 1.08 mV against a hundredth at slow_cold in slow
-mode (``make stepcheck``, 2026-12-23, with the comparator of 12.5), over the 0.5 mV allowed. A hundredth has not yet been
-run against a four-hundredth (``signoff/pending``, step_choice).
+mode (``make stepcheck``, 2026-12-23, with the comparator of 12.5), over the 0.5 mV allowed.
+
+A hundredth against its four-times-finer step was run on the present cells (``make
+stepcheck CORNER=typical`` and ``CORNER=slow_cold``, both modes, a quarter of full scale,
+2026-12-23, extracted core). Each run makes a hundredth, a two-hundredth and a
+four-hundredth of the period:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Points a cycle (1/100, 1/200, 1/400)
+     - Ones (256 cycles)
+     - Wrong or unheld decisions
+     - Edge difference, 1/100 against 1/400
+   * - typical, slow
+     - 209.8, 308.8, 505.0
+     - 160 in each
+     - none in any run
+     - 0.202 mV
+   * - typical, fast
+     - 197.7, 291.7, 482.0
+     - 161 in each
+     - none in any run
+     - 0.107 mV
+   * - slow_cold, slow
+     - 211.2, 310.4, 505.9
+     - 160 in each
+     - none in any run
+     - 0.467 mV
+   * - slow_cold, fast
+     - 193.2, 282.8, 465.3
+     - 160 in each
+     - none in any run
+     - 0.088 mV
+
+Both measures of R12 are met at a hundredth: the density is the same and the output at
+the first 64 decision edges stays within 0.5 mV of the four-hundredth, and no run at the
+chosen step or at half of it fails the decision check. The slow_cold slow-mode figure,
+0.467 mV, is close to its bound. The 1/100 runs took about 9 minutes of wall time each
+with eleven ngspice runs on the eight cores, the 1/400 runs about 16 minutes.
+
+The integrator step bench keeps its own largest step, a five-hundredth of the period.
+At slow_cold in slow mode (``signoff sim signoff/integrator.toml integrator_step
+--corner slow_cold --at speed=0`` on scratch copies whose only change was that step,
+2026-12-23) the step error read 0.590 % at a hundredth, 0.613 % at a two-hundredth,
+0.532 % at a five-hundredth and 0.533 % at a thousandth, and the p2 residual 0.391 %,
+0.576 %, 0.478 % and 0.471 %. The figure moves by 0.08 % between a two-hundredth and a
+five-hundredth but by 0.001 % when a five-hundredth is halved, so only the five-hundredth
+is a result; the hundredth would have saved about two fifths of the bench's time.
 
 The clean-clone ``.ci/run`` of 9fa06cc with an empty HOME (2026-12-23) took 6217 s of wall
 time and 513 CPU minutes on this 8-core machine, with the step bench at seven crossings
@@ -1072,4 +1157,5 @@ runs on the extracted core (15 agreement, 8 mismatch and 6 density and step runs
 20 CPU minutes each), the step benches of the modulator's and the drawn core's
 configurations, the comparator bench of the crossings' configuration, and the planted
 faults run one corner after another. None can be dropped without a row, so the
-lever left is the step, which R12 holds at a hundredth.
+lever left is the step, which R12 holds at a hundredth for the whole-circuit decks and
+at a five-hundredth for the step bench.

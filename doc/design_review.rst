@@ -189,7 +189,8 @@ in ``signoff/pending``.
      - ``agreement`` bench (model_error at the five inputs, built); a known-answer test in
        which a recorded transistor density against a model with one broken parameter
        gives model_error above 0.01 (``tests/test_model.py``, built); ``make
-       agreement-fast`` outside CI. The three fast_hot runs in which bits changed before the
+       agreement-fast`` outside CI (all five inputs at the three corners, within one
+       count, ``doc/design_notes.rst`` 10.5). The three fast_hot runs in which bits changed before the
        DAC used them are mended by the comparator's pumped take and hold switches
        (``doc/design_notes.rst`` 12.6); the sign-off run gives the figures.
    * - C2
@@ -215,8 +216,10 @@ in ``signoff/pending``.
      - ``make stepcheck`` (step, half and quarter, decision checks in each, built); the
        recorded wall time and CPU total of ``.ci/run``. Chosen: a hundredth of the
        period, since a fiftieth moved the output at the decision edges by 1.08 mV against a
-       hundredth; a hundredth is not yet run against a four-hundredth (listed). The run
-       time is in ``doc/design_notes.rst`` 13.
+       hundredth; against a four-hundredth a hundredth kept the same ones and moved the
+       edges by 0.467 mV or less at typical and slow_cold in both modes, with no wrong or
+       unheld decision at a hundredth, a two-hundredth or a four-hundredth. The run time,
+       still over the aim, is in ``doc/design_notes.rst`` 13.
    * - C4
      - A change of speed in mid-p2 moved the amplifier's trip point while CH held the
        error of p1, while the datasheet said a change takes effect at the next edge.
@@ -254,6 +257,7 @@ in ``signoff/pending``.
      - Decision check in every whole-circuit run; ``make stepcheck`` in both modes
        (built). Met: no wrong decision at a
        hundredth and a fiftieth of the period at typical in slow mode, nor at a fiftieth
-       at typical and slow_cold in both modes. The take and hold switches around the
+       at typical and slow_cold in both modes; on the present cells none at a hundredth,
+       a two-hundredth and a four-hundredth at typical and slow_cold in both modes. The take and hold switches around the
        held decision are pumped standard-threshold nfets, since leaky lvt pairs made
        latches there that a long step turned at fast_hot (``doc/design_notes.rst`` 12.6).
