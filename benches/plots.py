@@ -214,17 +214,22 @@ wrdata normal.txt v(xdut.out) v(xdut.p2)
 # ---- Ones-density transfer ---------------------------------------------------------------
 def run_folder_lines(folder):
     """The slow-mode agreement runs under a signoff run folder (one folder a run, named
-    CORNER_dc_input_X_speed_S, its output in command.log), written as the lines that
-    signoff sim prints for them."""
+    CORNER_dc_input_X, with _speed_S where the run set it; its output, speed among it, in
+    command.log), written as the lines that signoff sim prints for them."""
     lines = []
     for log in sorted(folder.rglob("command.log")):
         name = log.parent.name
         corner = next((corner for corner in CORNERS if name.startswith(f"{corner}_dc_input_")), None)
-        if corner is None or not name.endswith("_speed_0.0"):
+        if corner is None:
             continue
-        dc_input = name[len(f"{corner}_dc_input_"):-len("_speed_0.0")]
-        fields = [line.replace(" = ", "=", 1) for line in log.read_text().splitlines() if " = " in line]
-        lines.append(f"agreement {corner} dc_input={dc_input} speed=0.0: " + ", ".join(fields))
+        fields = dict(line.split(" = ", 1) for line in log.read_text().splitlines() if " = " in line)
+        if "speed" not in fields:
+            raise SystemExit(f"plots: {log} gives no speed")
+        if float(fields["speed"]) != 0:
+            continue
+        dc_input = name[len(f"{corner}_dc_input_"):].split("_speed_")[0]
+        lines.append(f"agreement {corner} dc_input={dc_input} speed=0: "
+                     + ", ".join(f"{key}={value}" for key, value in fields.items()))
     if not lines:
         raise SystemExit(f"plots: no slow-mode agreement run under {folder}")
     return "\n".join(lines)

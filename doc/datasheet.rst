@@ -208,7 +208,7 @@ section 11.
 6 Specification
 ===============
 
-The table below is that of the clean-clone sign-off run of 9fa06cc (``.ci/run``,
+The table below is that of the clean-clone sign-off run of 3fd0263 (``.ci/run``,
 2026-12-23), on the present cells.
 
 .. include:: results.rst
@@ -219,7 +219,7 @@ The table below is that of the clean-clone sign-off run of 9fa06cc (``.ci/run``,
 Power is the mean current from vdd times vdd over the 288 cycles of the density run at
 a quarter of full scale, on the extracted core; the decimator and the level shifters'
 1.8 V side are excluded. The specification gives power at the typical corner only, where
-the clean-clone sign-off run of 9fa06cc (2026-12-23) read the figures below. The fast_hot
+the clean-clone sign-off run of 3fd0263 (2026-12-23) read the figures below. The fast_hot
 row is from the earlier run of a9d7fa2, since the present run measures power at typical
 only; section 8 gives the maximum over the operating range.
 
@@ -366,9 +366,9 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 .. figure:: plots/density_transfer.png
 
    Ones over 256 cycles at five DC inputs in slow mode against the ideal count, extracted
-   core and model with parameters from the same run (``signoff sim
-   signoff/fagusdelta.toml agreement`` at each corner on the sources of the sign-off run,
-   2026-12-22, plotted by ``python3 benches/plots.py density LOG ...``).
+   core and model with parameters from block runs at the same corner (the agreement runs
+   of the clean-clone sign-off run of 3fd0263, 2026-12-23, plotted by ``python3
+   benches/plots.py density build/signoff/fagusdelta/spec/agreement``).
 
 .. figure:: plots/model_spectrum.png
 

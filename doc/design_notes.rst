@@ -537,8 +537,9 @@ amplifier misses stand in ``signoff/pending``.
 ``make crossings`` was run on the present cells (comparator of 12.6 and amplifier with the
 ps tie of 12.7, largest step a hundredth of the period) on 2026-12-23, with the whole
 modulator at a quarter of full scale, in both modes at all seven crossings. The comparator
-runs were made before the ps tie went into the amplifier; they use the integrator only as
-the load on the phase lines. Whole-circuit, Vinv start-up and step figures are from the
+runs were first made before the ps tie went into the amplifier and were made again after
+it (``signoff sim signoff/crossings.toml comparator`` at the seven crossings, both modes,
+2026-12-23): no wrong decision at 2 mV or more, and the same margins to three figures. Whole-circuit, Vinv start-up and step figures are from the
 extracted core with the other blocks' schematics, the others from schematics.
 
 .. list-table::
@@ -1159,3 +1160,19 @@ configurations, the comparator bench of the crossings' configuration, and the pl
 faults run one corner after another. None can be dropped without a row, so the
 lever left is the step, which R12 holds at a hundredth for the whole-circuit decks and
 at a five-hundredth for the step bench.
+
+The clean-clone ``.ci/run`` of 3fd0263 with an empty HOME (2026-12-23, the same circuits
+and benches as 9fa06cc, with three comparator runs of ``signoff sim`` beside it for its
+first 12 minutes) took 7395 s (123 minutes) of wall time and 659 CPU minutes (the
+``time`` of its shell), over CI's 120 minutes. Its figures equal those of 9fa06cc. The
+crossings' configuration ended in SIGNOFF PASS after 36 minutes (rows 2184 s), the drawn
+core's in SIGNOFF PASS after 80 minutes (rows 4795 s on one core), and the modulator's in
+SIGNOFF OPEN on the CH fault alone: its 27 rows took 5375 s on six cores and its four
+faults 1998 s, of which the CF fault's three step runs (about 11 minutes each at typical and
+fast_hot, the latter started only when the slow_cold one ended) were the tail, with most
+cores idle. The step benches ran 12 to 17 minutes each under that load (from their run
+folders' times), at 194 to 211 time points a cycle in the whole-circuit decks
+(``make stepcheck`` at a hundredth). ``.ci/run`` now gives the modulator's configuration
+every core, since the other two end well before its rows and its faults then run on
+every core; that change of job counts came after this run and has not been run end to end.
+
