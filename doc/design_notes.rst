@@ -1173,6 +1173,7 @@ fast_hot, the latter started only when the slow_cold one ended) were the tail, w
 cores idle. The step benches ran 12 to 17 minutes each under that load (from their run
 folders' times), at 194 to 211 time points a cycle in the whole-circuit decks
 (``make stepcheck`` at a hundredth). ``.ci/run`` now gives the modulator's configuration
-every core, since the other two end well before its rows and its faults then run on
-every core; that change of job counts came after this run and has not been run end to end.
+every core, so that its rows and faults can use the cores that the other two leave when
+they end; that change of job counts came after this run and has been started from a clean
+clone (ten ngspice runs on the eight cores) but not run to its end.
 
