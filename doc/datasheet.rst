@@ -358,8 +358,8 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 
    Integrator output through cycles 28 to 33 at typical in fast mode, extracted core,
    with the normal clock and with cycle 30 stretched to three half-periods a phase
-   (``python3 benches/plots.py step``, the step bench's deck, 2026-12-23, cells of the
-   sign-off run). The spikes at
+   (``python3 benches/plots.py step``, the step bench's deck, 2026-12-23, the cells of
+   3fd0263). The spikes at
    the phase edges are the switching transients of the open loop in the non-overlap
    time; the output is read 20 ns before each edge.
 
@@ -374,8 +374,7 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 
    Model output spectrum at −6 dBFS, both modes, at the corner of the lowest SNDR, from
    the record with the lowest of the four (``python3 benches/plots.py spectrum``, model
-   bench runs at each corner on the extracted core, 2026-12-23, cells of the sign-off
-   run).
+   bench runs at each corner on the extracted core, 2026-12-23, the cells of 3fd0263).
 
 .. figure:: plots/integrator_layout.png
 
