@@ -35,7 +35,7 @@ def deck_text(header, netlist, speed, dc_input, steps=None):
     if count != 1:
         raise measure.MeasureError("the modulator deck has no speed and dc_input line to set")
     if steps is not None:
-        text, count = re.subn(r"(?m)^\.param steps=\S+$", f".param steps={steps}", text)
+        text, count = re.subn(r"(?m)^\.param steps=.*$", f".param steps={steps}", text)
         if count != 1:
             raise measure.MeasureError("the modulator deck has no steps line to set")
     return text
@@ -86,7 +86,7 @@ def main():
         folder / "model", header, netlist, measure.environment_number("SIGNOFF_VDD"),
         measure.environment_number("SIGNOFF_TEMP"), speed)
     np.savez(folder / "model" / "parameters.npz", **dataclasses.asdict(parameters))
-    model_density = loop.ones_density(parameters, dc_input, MODEL_SEED)
+    model_density = loop.ones_density(parameters, dc_input, MODEL_SEED, skip=measure.WARM_CYCLES)
     print(f"model_ones = {round(model_density * 256)}")
     print(f"model_density = {model_density:.6f}")
     print(f"model_error = {abs(model_density - density):.6f}")

@@ -69,7 +69,11 @@ def crossings(time, signal, level, edge):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def ones_density(time, clock, bit, high, skip=32, count=256):
+# cycles that the modulator deck lets pass before it counts (.param warm)
+WARM_CYCLES = 16
+
+
+def ones_density(time, clock, bit, high, skip=WARM_CYCLES, count=256):
     """Share of ones in bit, read at the falling clock edges after the first skip.
 
     high is the logic level, so the threshold is high / 2. A bit within 20 % of the

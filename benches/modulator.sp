@@ -4,11 +4,14 @@ fagusdelta modulator bench
 * ==========================================================================
 .include ../cells/modulator.spice
 .param speed=1 dc_input=0.25
-* Largest step a hundredth of the period. A fiftieth moved the integrator output at
-* the decision edges by 1.08 mV against a hundredth at slow_cold in slow mode, over
-* the 0.5 mV that a step may move it (make stepcheck).
-.param steps=100
+* Largest step a hundredth of the period in slow mode and a fiftieth in fast
+* mode. A fiftieth in slow mode moved the integrator output at the decision
+* edges by 0.83 mV against a two-hundredth at slow_cold, over the 0.5 mV that
+* a step may move it (make stepcheck).
+.param slow_steps=100 fast_steps=50
+.param steps={speed > 0.5 ? fast_steps : slow_steps}
 .param per={speed > 0.5 ? 3.125u : 50u}
+.param warm=16 counted=256
 
 * ---- Supplies ----------------------------------------------------------------
 vdd    vdd       0 {vdd}
@@ -29,9 +32,13 @@ xdut   vin clk speed bit_logic clk_logic vdd vdd_logic 0 modulator
 xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
-* ---- 32 cycles to settle, 256 counted ------------------------------------------
+* ---- Start in the working range, settle, count ---------------------------------
+* CF starts empty, so the integrator output starts within about 0.3 V of its
+* working range instead of at a rail. From a rail it took up to 30 cycles to
+* reach its range at 0.8 of full scale; from here it takes at most 7.
+.ic v(xdut.out)={vdd/2} v(xdut.xint.sum)={vdd/2}
 .save v(bit_logic) v(clk_logic) i(vdd) v(vdd) v(period) v(xdut.p2eb) v(xdut.out)
-.tran {per/steps} {288*per} 0 {per/steps}
+.tran {per/steps} {(warm+counted)*per} 0 {per/steps}
 
 * KLU solver: on the extracted core it gave the same ones counts as the
 * default sparse solver (slow_cold, a quarter of full scale, both modes) in
@@ -46,8 +53,8 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 run
-let counted_from = 32*v(period)[0]
-let counted_to   = 288*v(period)[0]
+let counted_from = 16*v(period)[0]
+let counted_to   = 272*v(period)[0]
 meas tran supply_current avg i(vdd) from=$&counted_from to=$&counted_to
 let power_uw = -supply_current*v(vdd)[0]*1e6
 print power_uw

@@ -22,18 +22,19 @@ from agreement import deck_text, run_deck  # noqa: E402
 FINER = (1, 2, 4)
 
 
-def signoff_steps():
-    """Time steps a clock period in the modulator deck as signoff runs it, or the
-    trial value that SIGNOFF_STEPS gives."""
+def signoff_steps(speed):
+    """Time steps a clock period in the modulator deck as signoff runs it in the mode
+    that speed gives, or the trial value that SIGNOFF_STEPS gives."""
     if "SIGNOFF_STEPS" in os.environ:
         steps = measure.environment_number("SIGNOFF_STEPS")
         if steps < 10 or steps != int(steps):
             raise measure.MeasureError(f"SIGNOFF_STEPS = {steps} is not a whole number of steps a period")
         return int(steps)
-    found = re.findall(r"(?m)^\.param steps=(\d+)$", (ROOT / "benches" / "modulator.sp").read_text())
+    found = re.findall(r"(?m)^\.param slow_steps=(\d+) fast_steps=(\d+)$",
+                       (ROOT / "benches" / "modulator.sp").read_text())
     if len(found) != 1:
-        raise measure.MeasureError("the modulator deck has no single steps line")
-    return int(found[0])
+        raise measure.MeasureError("the modulator deck has no single line of slow and fast steps")
+    return int(found[0][1] if speed > 0.5 else found[0][0])
 
 
 def run(folder, steps, speed, dc_input):
@@ -46,7 +47,7 @@ def run(folder, steps, speed, dc_input):
     decision_time, (phase, comparator_input) = measure.read_columns(folder / "decisions.txt", 2)
     edges = measure.decision_inputs(decision_time, phase, comparator_input, vdd)
     wrong, _, unheld = measure.decision_faults(folder, time, clock, bit, high)
-    return {"density": density, "edges": edges, "points": time.size / 288,
+    return {"density": density, "edges": edges, "points": time.size / (measure.WARM_CYCLES + 256),
             "wrong": len(wrong), "unheld": len(unheld)}
 
 
@@ -54,7 +55,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     speed = measure.environment_number("SIGNOFF_SPEED")
     dc_input = measure.environment_number("SIGNOFF_DC_INPUT")
-    steps = signoff_steps()
+    steps = signoff_steps(speed)
     with ThreadPoolExecutor(max_workers=len(FINER)) as pool:
         runs = dict(zip(FINER, pool.map(lambda factor: run(folder / f"steps{factor * steps}", factor * steps,
                                                            speed, dc_input), FINER)))

@@ -25,7 +25,9 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
 * Vinv is read at the end of each p1, when the top plate leaves it
 .save v(xdut.p1) v(xdut.vinv)
-.tran {per/1000} {48*per}
+* Largest step a hundredth of the period, as in the modulator bench. Without
+* it ngspice steps at most per/1000 here, ten times the points for the same count.
+.tran {per/1000} {48*per} 0 {per/100}
 
 * KLU solver, as in the modulator bench, where on the extracted core it gave
 * the same ones counts as the default sparse solver in about two thirds of the

@@ -28,14 +28,10 @@ cwire_boost  boost  vss 1f
 .subckt comparator in bit bitb p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss
 
 * ---- Far-plate phases ----
-* Each far-plate gate follows one phase line, and no state is held through a
-* non-overlap gap. A NOR pair that held park and join across the gaps flipped
-* within one time step after the fall of p2 in a whole-modulator run, so the
-* far plates went to the rails while pre_in floated and the bit was turned.
-* The rails take the far plates with p1 and let go after a buffered fall of
-* p1, an early-to-late delay after p1e has opened the auto-zero switch. The
-* short follows p2e and the input pair p2, so the rails let go a non-overlap
-* time before the short, and the short closes before the input pair.
+* Each far-plate gate follows one phase line, so no state is held through a
+* non-overlap gap (design notes 12.5). The rails let go of the far plates
+* after a buffered fall of p1, once p1e has opened the auto-zero switch, and
+* the short closes before the input pair.
 xpark_bn   park_b    p1        vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
 xpark_bp   park_b    p1        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ L 0.5 against leakage at fast_hot
 xpark_n    park      park_b    vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
@@ -60,10 +56,8 @@ cwire_in        in        vss   2f
 * ---- Input switches ----
 * The short shares the rail charge of the far plates before the input pair
 * closes, so the input pair only moves them by (in - vdd/2). Its gate is
-* pumped: near mid-supply an lvt pair finished too late at slow_cold and
-* kicked pre_in by 50 mV, and its pfet leaked 0.1 uA from far_high in p1 at
-* fs 70 C, which moved the threshold by 2 mV. Only far_low reaches in, since
-* an off pfet from far_high would leak the same way.
+* pumped, because an lvt pair near mid-supply is slow at slow_cold and leaks at
+* fs 70 C. Only far_low reaches in, for the same leakage.
 xshort     far_high  short_gate far_low  vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ kOhms with its gate pumped
 xin_n      far_low   p2        in        vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twice the width of the first cut, as in_p
 xin_p      far_low   p2b       in        vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ as in_n
@@ -87,12 +81,9 @@ cwire_pre_out   pre_out   vss   1f
 * ---- Gain ----
 * While p2e is high a clocked copy of the preamplifier drives tracked, and an
 * inverter follows it, so tracked_b swings rail to rail for a millivolt at in.
-* Nothing here regenerates: a latch that closed its feedback at the fall of
-* p2 turned decided bits in whole-modulator runs whenever one time step took
-* the clock edges of the gap together with the auto-zero swing of pre_out. The
-* copy's enables sit next to tracked, so that swing reaches only the copy's
-* inner nodes, and tracked is held at vss through p1 so that no inverter sits
-* at mid-supply for a phase.
+* Nothing here regenerates (design notes 12.5). The copy's enables sit next to
+* tracked, so the auto-zero swing of pre_out reaches only its inner nodes, and
+* tracked is held at vss through p1 so that no inverter idles at mid-supply.
 xgain_n    gain_n    pre_out   vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.6   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ copy of pre_n
 xgain_ne   tracked   p2e       gain_n    vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ wide, keeps the trip of the copy
 xgain_pe   tracked   p2eb      gain_p    vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ wide, L 0.5 against leakage in p1
@@ -107,11 +98,10 @@ cwire_tracked_b tracked_b vss   1f
 * ---- Take ----
 * The decision is taken as charge on taken as p2 ends. The inner switch is a
 * standard-threshold nfet whose pumped gate falls with p2eb, a stage before p2e
-* stops the copy, so from then on the decision lies in no loop. While the
-* switches are open the keeper drives take_mid to the level of taken, so the
-* inner switch carries no leakage through p1. An lvt pair there conducted some
-* hundreds of nanosiemens at fast_hot between taken and take_mid, so with the
-* keeper it made a latch that a long solver step could turn (see the hold).
+* stops the copy, so from then on the decision lies in no loop. The keeper
+* holds take_mid at the level of taken, so the open switch carries no leakage.
+* An lvt pair here leaked enough at fast_hot to close a latch with the keeper
+* (design notes 12.6).
 xtake_on   p2e       p2eb      take_gate vdd       vss       comparator_booster
 xhbuf_n    hold_in   tracked_b vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ keeps the switch charge off tracked_b
 xhbuf_p    hold_in   tracked_b vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as hbuf_n, L 0.5 against leakage
@@ -134,14 +124,9 @@ cwire_taken_b   taken_b   vss   1f
 * ---- Hold ----
 * p1 passes taken onto held, which drives the bit, so the bit changes only
 * while the DAC is off the integrator. Outside p1 the keeper drives mid to the
-* level of held, so the open switch between them carries no leakage.
-* The hold switch is a standard-threshold nfet with its gate pumped in p1. With
-* an lvt pair, at fast_hot in slow mode and a step of a fiftieth of the period,
-* four bits turned within the p2 that used them. An off lvt switch at Vds = 0
-* conducts its leakage over the thermal voltage, some hundreds of nanosiemens
-* there, so held, bit and the keeper on mid formed a latch that one step across
-* the comparator's swing turned. An unpumped standard-threshold pair stopped
-* that but left the bit 0.4 us late at slow_cold in fast mode.
+* level of held, so the open switch between them carries no leakage. The hold
+* switch is a standard-threshold nfet with its gate pumped in p1, for the same
+* reason as the take switch.
 xhold_on   p1        p1b       hold_gate vdd       vss       comparator_booster
 xpass_n    mid       p1        taken_b   vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only
 xpass_p    mid       p1b       taken_b   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ p1 only

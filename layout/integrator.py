@@ -1,17 +1,6 @@
-"""integrator.py  Layout of the integrator core (cells/integrator.spice), in gdstk.
-
-    python3 layout/integrator.py build/gds/integrator.gds
-
-Draws the sixteen amplifier legs with their speed inverter, the switches of
-the switched-capacitor network, the two clock boosters and the MIM array in
-one flat cell named integrator. Devices are drawn directly on SKY130 layers.
-Every device is a row of fingers: vertical poly gates over a horizontal
-diffusion, one local-interconnect and metal-1 strip on every source or drain,
-and one poly bar with its contacts on one side of the diffusion. Each strip
-runs straight up or down from its device to a horizontal metal-2 track of its
-net, and each net's tracks meet on one vertical metal-3 riser. Nothing is
-searched for: every track and riser position below is set by the script.
-"""
+# ==========================================================================
+# integrator.py           gdstk drawing of the integrator core
+# ==========================================================================
 import sys
 import gdstk
 
@@ -79,6 +68,9 @@ class Strip:
         self.net, self.x, self.y, self.direction = net, x, y, direction
 
 
+# Every device is a row of fingers: vertical poly gates over a horizontal
+# diffusion, one local-interconnect and metal-1 strip on every source or
+# drain, and one poly bar with its contacts on one side of the diffusion.
 def mos(lay, x0, y0, w, l, nf, nets, dirs, gate_net, gate_side, kind):
     """Draw one finger row of a MOSFET; return its strips and diffusion box.
 

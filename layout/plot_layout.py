@@ -1,11 +1,8 @@
-"""plot_layout.py  Draw the integrator core's GDS as a small PNG.
-
-    python3 layout/plot_layout.py build/gds/integrator.gds doc/plots/integrator_layout.png
-
-This script generated doc/plots/integrator_layout.png from the GDS that
-layout/integrator.py writes. It shows diffusion, poly, metal 1 to 4 and the
-MIM capacitors' capm, each in its own colour.
-"""
+# ==========================================================================
+# plot_layout.py          PNG of the drawn integrator core
+# ==========================================================================
+# Makes doc/plots/integrator_layout.png from the GDS of layout/integrator.py:
+#   python3 layout/plot_layout.py build/gds/integrator.gds doc/plots/integrator_layout.png
 import sys
 import gdstk
 import matplotlib

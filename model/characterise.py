@@ -398,17 +398,11 @@ def characterise_integrator(folder, header, netlist, vdd, speed, parameters, amp
     for _ in range(3):
         gain, offset, memory, misfit, memory_error = fit_steps(outputs, dacs, level, used, leak, ratio)
         parameters = dataclasses.replace(parameters, step_gain=gain, integrator_offset=offset,
-                                         memory=max(memory, 0.0))
+                                         memory=memory)
         grid, leakage, step = loop.integrator_tables(parameters)
         before = outputs[:-1]
         leak = np.interp(before, grid, leakage) * (before - parameters.trip)
         ratio = np.interp(before, grid, step) / gain
 
-    # A negative memory within two standard errors of zero is not resolved by the
-    # run (a faulted core whose steps reach the amplifier's low-gain region), so it
-    # is taken as zero. A larger negative one stays and is refused by the model.
-    if -2 * memory_error < memory < 0:
-        memory = 0.0
-    parameters = dataclasses.replace(parameters, memory=memory)
     return parameters, {"fit_rms": misfit, "fitted_steps": int(np.count_nonzero(used)), "outputs": outputs,
                         "memory_error": memory_error}

@@ -65,7 +65,8 @@ class Parameters:
             raise ParameterError(f"centre {self.centre} V lies outside the gain table")
         if not 0 < self.step_gain < 1:
             raise ParameterError(f"step_gain = {self.step_gain}")
-        if not 0 <= self.memory < self.step_gain / 2:
+        # A faulted core can carry the previous DAC step over with either sign
+        if not abs(self.memory) < self.step_gain / 2:
             raise ParameterError(f"memory = {self.memory} against a step gain of {self.step_gain}")
         for name in ("integrator_offset", "comparator_offset"):
             if abs(getattr(self, name)) > 0.1 * self.vdd:
@@ -85,7 +86,8 @@ def gain_at(parameters, level):
 def cds_coefficient(parameters):
     """kappa in the CDS leakage kappa / A^2 and the gain error kappa / A. The memory
     term is about step_gain k / A, where k = 1 + Cg/CH and Cg loads the amplifier
-    input, so Cg comes from the measured memory; kappa = (CS k + Cg) / CF."""
+    input, so Cg comes from the measured memory; kappa = (CS k + Cg) / CF. A negative
+    memory has no such gate load, so it leaves k at 1."""
     gain = float(gain_at(parameters, parameters.centre))
     share = parameters.memory / (parameters.step_gain - parameters.memory)
     k = max(1.0, gain * share)
@@ -148,7 +150,7 @@ def run(parameters, inputs, seed, start=None):
     return bits
 
 
-def ones_density(parameters, dc_input, seed, skip=32, count=256):
+def ones_density(parameters, dc_input, seed, skip=16, count=256):
     """Ones-density over count cycles after skip at a DC input in full scale."""
     level = parameters.vdd / 2 * (1 + dc_input)
     bits = run(parameters, np.full(skip + count, level), seed)

@@ -3,7 +3,7 @@
 # transistor_bits.py      Bitstream of a whole-circuit run for the testbench
 # ==========================================================================
 """Runs the modulator bench once with `signoff sim` and writes the bits read at
-the falling edges of clk_logic, after the 32 start-up cycles, into
+the falling edges of clk_logic, after the deck's start-up cycles, into
 tests/cases/transistor_bits.txt. With --no-sim it reads a finished run."""
 
 import argparse
@@ -21,7 +21,7 @@ CORNER = "typical"
 SPEED = 1
 DC_INPUT = 0.25
 VDD_LOGIC = 1.8
-SKIP = 32
+SKIP = measure.WARM_CYCLES
 RUN_DIR = ROOT / "build" / "transistor" / "run"
 OUTPUT = ROOT / "tests" / "cases" / "transistor_bits.txt"
 

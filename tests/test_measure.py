@@ -43,7 +43,7 @@ def test_crossings_find_each_edge_by_interpolation():
 # ---- Ones-density ---------------------------------------------------------------
 
 def test_density_counts_ones_after_the_skipped_cycles():
-    bits = [1] * 32 + [1, 0, 0, 0] * 64
+    bits = [1] * measure.WARM_CYCLES + [1, 0, 0, 0] * 64
     time, clock, bit = clocked_bits(bits + [0])
     density, ones = measure.ones_density(time, clock, bit, 1.8)
     assert ones == 64
@@ -53,7 +53,7 @@ def test_density_counts_ones_after_the_skipped_cycles():
 def test_density_reads_at_the_falling_edge_not_the_rising_one():
     # The bit changes a quarter period after each rising edge, so a read at the
     # rising edge would see the previous cycle's bit, shifted by one.
-    bits = [0] * 32 + [1] * 128 + [0] * 128
+    bits = [0] * measure.WARM_CYCLES + [1] * 128 + [0] * 128
     time, clock, bit = clocked_bits(bits + [1])
     density, _ = measure.ones_density(time, clock, bit, 1.8)
     assert density == pytest.approx(0.5)
@@ -363,12 +363,13 @@ def three_in_four(count):
 
 
 def test_modulator_post_prints_the_density_error(tmp_path):
-    write_modulator_run(tmp_path, np.concatenate([np.full(32, 0.03), three_in_four(260)]))
+    warm = measure.WARM_CYCLES
+    write_modulator_run(tmp_path, np.concatenate([np.full(warm, 0.03), three_in_four(260)]))
     done = run_post("modulator", tmp_path, SIGNOFF_VDD="0.85", SIGNOFF_VDD_LOGIC="1.8", SIGNOFF_DC_INPUT="0.25")
     assert done.returncode == 0, done.stderr
     assert "density = 0.750000" in done.stdout
     assert "density_error = 0.125000" in done.stdout
-    assert "decisions_checked = 290" in done.stdout
+    assert f"decisions_checked = {warm + 258}" in done.stdout
 
 
 def test_modulator_post_fails_on_a_wrong_decision(tmp_path):
@@ -462,14 +463,24 @@ def test_a_command_bench_without_its_settings_fails(tmp_path):
 def test_stepcheck_takes_a_trial_step_or_the_decks_own(monkeypatch):
     import stepcheck
     monkeypatch.delenv("SIGNOFF_STEPS", raising=False)
-    deck_steps = stepcheck.signoff_steps()
-    assert deck_steps >= 10
+    assert (stepcheck.signoff_steps(0), stepcheck.signoff_steps(1)) == (100, 50)
     monkeypatch.setenv("SIGNOFF_STEPS", "50")
-    assert stepcheck.signoff_steps() == 50
+    assert stepcheck.signoff_steps(0) == 50
     for garbled in ("fifty", "2.5", "5"):
         monkeypatch.setenv("SIGNOFF_STEPS", garbled)
         with pytest.raises(measure.MeasureError):
-            stepcheck.signoff_steps()
+            stepcheck.signoff_steps(0)
+
+
+def test_the_modulator_deck_counts_where_the_measure_and_the_model_start():
+    import inspect
+    import loop
+    deck = (ROOT / "benches" / "modulator.sp").read_text()
+    warm = measure.WARM_CYCLES
+    assert f".param warm={warm} counted=256" in deck
+    assert f"let counted_from = {warm}*v(period)[0]" in deck
+    assert f"let counted_to   = {warm + 256}*v(period)[0]" in deck
+    assert inspect.signature(loop.ones_density).parameters["skip"].default == warm
 
 
 # ---- Speed change ----------------------------------------------------------------------

@@ -151,7 +151,7 @@ def test_noise_follows_kt_over_c():
 
 @pytest.mark.parametrize("change", [
     {"cs": None}, {"cs": float("nan")}, {"cs": 100.0}, {"gains": np.ones(101)},
-    {"levels": np.linspace(1, 0, 101)}, {"step_gain": 1.5}, {"memory": -0.01},
+    {"levels": np.linspace(1, 0, 101)}, {"step_gain": 1.5}, {"memory": -0.2}, {"memory": 0.2},
     {"integrator_offset": 0.3}, {"dac_high": 0.2}, {"temperature": "hot"},
     {"amplifier_noise": -1e-6}, {"centre": 2.0},
 ])
@@ -159,6 +159,15 @@ def test_garbled_parameters_fail(change):
     parameters = dataclasses.replace(loop.ideal(), **change)
     with pytest.raises(loop.ParameterError):
         loop.run(parameters, np.full(64, 0.4), seed=1)
+
+
+def test_a_negative_memory_is_run_with_no_gate_load():
+    parameters = dataclasses.replace(loop.ideal(), memory=-0.02)
+    kappa, gate = loop.cds_coefficient(parameters)
+    assert gate == 0.0
+    assert kappa == pytest.approx(parameters.cs / parameters.cf)
+    assert loop.ones_density(parameters, 0.25, seed=1) == pytest.approx(0.625, abs=2 / 256)
+
 
 
 # ---- Netlist reading --------------------------------------------------------------------
@@ -406,7 +415,8 @@ def recorded_case():
 def model_errors(parameters, case):
     errors = []
     for dc_input, ones in zip(case["transistor"]["dc_input"], case["transistor"]["ones"]):
-        errors.append(abs(loop.ones_density(parameters, dc_input, seed=1) - ones / 256))
+        errors.append(abs(loop.ones_density(parameters, dc_input, seed=1, skip=case["model"]["skip"])
+                          - ones / 256))
     return errors
 
 

@@ -3,13 +3,15 @@
 #   signoff sim signoff/fagusdelta.toml agreement --corner typical --at dc_input=0.8
 # (extracted integrator core, other blocks as schematics). The two runs made the same
 # parameters. The gain table is the amplifier's DC transfer sampled at 17 output levels,
-# which gives the same model counts as the full table.
+# which gives the same model counts as the full table. The deck then counted from
+# cycle 32, so the model skips 32 cycles here.
 
 [transistor]
 dc_input = [-0.8, 0.8]
 ones     = [27, 231]
 
 [model]
+skip          = 32
 ones          = [26, 231]
 model_error   = [0.003906, 0.0]
 
