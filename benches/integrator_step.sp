@@ -2,15 +2,19 @@ fagusdelta integrator_step bench
 * ==========================================================================
 * integrator_step.sp      Integrator step error at the end of p2
 * ==========================================================================
-* The whole modulator runs from power-up so that the integrator sits in its
-* working range. One run keeps the clock going; in the others, cycle 30 or
-* cycle 31 is stretched, with p1 and p2 each three half-periods
-* long, so that the output reaches its settled value. The step error is the
-* normal run's output at the end of p2 against that settled value, as a share
-* of the step. Two cycles in a row sample the input after the DAC left the
-* bottom plate at either rail. The p2 residual is the stretched run's output
-* one normal p2 window after its p2 began, against its settled value, so it
-* leaves out what an unsettled p1 adds to the step error.
+* The whole modulator starts with the amplifier input and the summing node at
+* the operating point's Vinv, so the integrator is in its working range from
+* the first cycle, and runs a few cycles at the coarse step. From cycle warm
+* on, a dummy source forces the fine step. One run keeps the clock going; in
+* the others one read cycle is stretched, with p1 and p2 each three
+* half-periods long, so that the output reaches its settled value. Up to the
+* stretch both runs take the same time points, so they share their history.
+* The step error is the normal run's output at the end of p2 against that
+* settled value, as a share of the step. The two cycles read follow each other
+* and sample the input after the DAC left the bottom plate at either rail. The
+* p2 residual is the stretched run's output one normal p2 window after its p2
+* began, against its settled value, so it leaves out what an unsettled p1 adds
+* to the step error.
 .include ../cells/modulator.spice
 * the blocks around the integrator, for the configuration that holds the
 * drawn integrator alone; where a configuration lists a block, its own copy
@@ -24,6 +28,7 @@ fagusdelta integrator_step bench
 .param speed=1
 .param per={speed > 0.5 ? 3.125u : 50u}
 .param level=0.45 stretched=0 first=30 stretch=3
+.param warm=6 steps=500 start=0.4
 
 * ---- Supplies ----------------------------------------------------------------
 vdd    vdd       0 {vdd}
@@ -32,7 +37,7 @@ vlogic vdd_logic 0 {vdd_logic}
 * ---- Input, clock and speed through their drivers' impedance -------------------
 vin    drive     0 {level}
 xrin   drive     vin      0 sky130_fd_pr__res_high_po_0p35 l=9
-vtrain train     0 pulse(0 {vdd} {per/4} 5n 5n {per/2-5n} {per} {stretched > 0.5 ? first : 33})
+vtrain train     0 pulse(0 {vdd} {per/4} 5n 5n {per/2-5n} {per} {stretched > 0.5 ? first : 1000})
 vhold  clkdrive  train pulse(0 {stretched*vdd} {per/4+first*per} 5n 5n {stretch*per/2-5n} 1 1)
 xrclk  clkdrive  clk      0 sky130_fd_pr__res_high_po_1p41 l=3
 vspeed spdrive   0 {speed*vdd}
@@ -43,8 +48,22 @@ xdut   vin clk speed bit_logic clk_logic vdd vdd_logic 0 modulator
 xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
+* ---- Time step ---------------------------------------------------------------
+* ngspice puts a time point on every corner of a source and shortens the step
+* after it. Corners every four fine steps from the start of cycle warm to the
+* end of each run force about a steps-th of the period there; the largest step
+* elsewhere is five fine steps. The source drives nothing but its resistor.
+vfine  fine      0 pulse(0 10m {warm*per} {4*per/steps} {4*per/steps} {4*per/steps} {16*per/steps})
+xrfine fine      0 0 sky130_fd_pr__res_high_po_1p41 l=3
+
+* ---- Start in the working range ----------------------------------------------
+* gate and sum are nodes of the integrator cell in the drawn core and in the
+* schematic alike
+.ic v(xdut.xint.gate)={start} v(xdut.xint.sum)={start}
+
+* the top plate is xnet_top in the extracted core and xnet.top in the schematic
 .save v(xdut.out) v(xdut.p1e) v(xdut.p2e) v(xdut.p1eb) v(xdut.p2eb) v(xdut.p2) v(xdut.dac) v(xdut.vinv)
-.save v(xdut.xint.xnet_top) v(period) v(vdd)
+.save v(xdut.xint.xnet_top) v(xdut.xint.xnet.top) v(period) v(vdd)
 
 * KLU solver, as in the modulator bench, where on the extracted core it gave
 * the same ones counts as the default sparse solver in about two thirds of the
@@ -57,16 +76,24 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 .option gmin=1e-15
 .control
 set num_threads=1
+set warm = 6
+set steps = 500
+
 op
 let value = v(period)
 set per = "$&value"
-let value = v(period)/500
-set tstep = "$&value"
+let value = 5*v(period)/$steps
+set tmax = "$&value"
+let value = v(xdut.vinv)
+set start = "$&value"
+alterparam warm = $warm
+alterparam steps = $steps
+alterparam start = $start
 * A phase ends where its complementary early line (p1eb, p2eb), the first of
 * the phase lines to move, starts to rise. The clock edge disturbs the output
 * from a few nanoseconds before that, so the output and the top plate are read
-* 20 ns earlier. An absolute time passed through $& keeps six digits, a 10 ns
-* grid late in a slow-mode run, so no read is placed closer to an edge.
+* 20 ns earlier. An absolute time passed through $& keeps six digits, so no
+* read is placed closer to an edge.
 let value = 0.9*v(vdd)
 set high = "$&value"
 let value = 0.5*v(vdd)
@@ -83,15 +110,28 @@ set top_error = 0
 set case = 0
 
 foreach level 0.45 0.50
-  * ---- Normal clock through cycles 30 and 31 ----
+  * ---- Normal clock through cycles warm - 1 to warm + 2 ----
   alterparam level = $level
   alterparam stretched = 0
   reset
-  let value = $per*33
+  let value = $per*($warm + 3.3)
   set stop = "$&value"
-  tran $tstep $stop
+  tran $tmax $stop 0 $tmax
+  * quoted, or the test reads 0 within a loop
+  set extracted = "$?&xdut.xint.xnet_top"
+  if $extracted
+    let top_plate = v(xdut.xint.xnet_top)
+  else
+    let top_plate = v(xdut.xint.xnet.top)
+  end
 
-  foreach cycle 30 31
+  * The normal run's plot stays, and the stretched runs read its vectors, so
+  * no value loses digits on its way through a control variable.
+  set normal = $curplot
+  foreach slot 1 2 3 4
+    let value = $warm + $slot - 2
+    set cycle = "$&value"
+
     * end of the previous p2
     let cut = -1
     let value = $per*($cycle + 0.125)
@@ -127,18 +167,10 @@ foreach level 0.45 0.50
     end
     let value = edge - 20n
     meas tran hold_end find v(xdut.out) at=$&value
-    meas tran top find v(xdut.xint.xnet_top) at=$&value
+    meas tran top find top_plate at=$&value
     meas tran vinv find v(xdut.vinv) at=$&value
     if abs(held) gt 10 or abs(hold_end) gt 10 or abs(top - vinv) gt 10
       set failed = 1
-    end
-    if abs(hold_end - held) gt $p1_movement
-      let value = abs(hold_end - held)
-      set p1_movement = "$&value"
-    end
-    if abs(top - vinv) gt $top_error
-      let value = abs(top - vinv)
-      set top_error = "$&value"
     end
 
     * start and end of this p2, and its DAC level
@@ -179,20 +211,55 @@ foreach level 0.45 0.50
       set failed = 1
       echo "error: the DAC level changed within p2 of cycle $cycle"
     end
-    set sampled$cycle = "$&sampled"
-    set dac$cycle = "$&level_dac"
-    let value = $readtime - p2_start
-    set window$cycle = "$&value"
+    let movement$slot = abs(hold_end - held)
+    let top_offset$slot = abs(top - vinv)
+    let held$slot = held
+    let sampled$slot = sampled
+    let dac$slot = level_dac
+    let window$slot = $readtime - p2_start
   end
 
-  * ---- Cycle 30, then cycle 31, stretched ----
-  foreach first 30 31
+  * ---- Two cycles in a row that follow either DAC level ----
+  * The first of cycles warm and warm + 1 whose previous cycle had the other
+  * DAC level. Below two thirds of full scale no level is kept three cycles.
+  set index = 0
+  let change = (dac1 gt $half) - (dac2 gt $half)
+  if abs(change) gt 0.5
+    set index = 2
+  else
+    let change = (dac2 gt $half) - (dac3 gt $half)
+    if abs(change) gt 0.5
+      set index = 3
+    end
+  end
+  if $index = 0
+    set failed = 1
+    set index = 2
+    echo "error: the DAC level held through three cycles in a row"
+  end
+
+  foreach part 0 1
+    let value = $index + $part
+    set slot = "$&value"
+    let value = $warm + $slot - 2
+    set first = "$&value"
+    setplot $normal
+    if movement$slot gt $p1_movement
+      let value = movement$slot
+      set p1_movement = "$&value"
+    end
+    if top_offset$slot gt $top_error
+      let value = top_offset$slot
+      set top_error = "$&value"
+    end
+
+    * ---- Cycle first stretched ----
     alterparam stretched = 1
     alterparam first = $first
     reset
     let value = $per*($first + 3.25)
     set stop = "$&value"
-    tran $tstep $stop
+    tran $tmax $stop 0 $tmax
     let cut = -1
     let value = $per*($first + 0.125)
     meas tran cut when v(xdut.p2e)=$high fall=1 td=$&value
@@ -214,15 +281,9 @@ foreach level 0.45 0.50
     let settled = -1e3
     let value = $stop - $per/100
     meas tran settled find v(xdut.out) at=$&value
-    if $first = 30
-      let sampled = $sampled30
-      let level_dac = $dac30
-      let window = $window30
-    else
-      let sampled = $sampled31
-      let level_dac = $dac31
-      let window = $window31
-    end
+    let sampled = {$normal}.sampled$slot
+    let level_dac = {$normal}.dac$slot
+    let window = {$normal}.window$slot
     * output after a normal p2 window that followed a settled p1
     let window_end = 1e3
     let value = p2_start + window
@@ -240,6 +301,13 @@ foreach level 0.45 0.50
       set failed = 1
       echo "error: the stretched run of cycle $first has another DAC level"
     end
+    * Both runs take the same time points up to the stretch, so the output
+    * at its start must agree to well under the error resolved.
+    let departure = before - {$normal}.held$slot
+    if abs(departure) gt 100n
+      set failed = 1
+      echo "error: the stretched run of cycle $first left the normal run before the stretch"
+    end
     if abs(settled - before) lt 1m
       set failed = 1
       let before = settled - 1
@@ -247,7 +315,7 @@ foreach level 0.45 0.50
 
     let step_error_pct = 100*abs(sampled - settled)/abs(settled - before)
     let p2_residual = 100*abs(window_end - settled)/abs(settled - before)
-    print step_error_pct p2_residual level_dac
+    print step_error_pct p2_residual level_dac departure
     let value = settled - before
     set step$case = "$&value"
     let value = $level - level_dac
