@@ -53,6 +53,10 @@ xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 * after it. Corners every four fine steps from the start of cycle warm to the
 * end of each run force about a steps-th of the period there; the largest step
 * elsewhere is five fine steps. The source drives nothing but its resistor.
+* Each corner also restarts the integration with a backward-Euler step. This
+* damps the trapezoidal ringing that the DAC output and the top plate keep
+* between clock edges at a step far above their time constants (0.2 mV and
+* 0.02 mV at slow_cold in slow mode without the corners).
 vfine  fine      0 pulse(0 10m {warm*per} {4*per/steps} {4*per/steps} {4*per/steps} {16*per/steps})
 xrfine fine      0 0 sky130_fd_pr__res_high_po_1p41 l=3
 
