@@ -224,8 +224,9 @@ foreach level 0.45 0.50
   end
 
   * ---- Two cycles in a row that follow either DAC level ----
-  * The first of cycles warm and warm + 1 whose previous cycle had the other
-  * DAC level. Below two thirds of full scale no level is kept three cycles.
+  * The pair starts at cycle warm, or at warm + 1, so that the DAC levels of
+  * the two cycles before it differ. Below two thirds of full scale no level
+  * is kept for three cycles.
   set index = 0
   let change = (dac1 gt $half) - (dac2 gt $half)
   if abs(change) gt 0.5
