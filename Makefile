@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fagusdelta.toml
 CORNER  ?= typical
 
-.PHONY: all deps test layout signoff sim gmid crossings stepcheck agreement-fast speedchange speedhold decimator decimator-cases transistor-bits flow clean
+.PHONY: all deps test layout signoff sim gmid crossings stepcheck agreement-fast long-record speedchange speedhold decimator decimator-cases transistor-bits flow clean
 
 all: test
 
@@ -73,6 +73,10 @@ speedhold: layout
 agreement-fast: layout
 	signoff sim benches/agreement_fast/agreement_fast.toml agreement --corner typical,slow_cold,fast_hot \
 	    --at speed=1 --at dc_input=-0.8,-0.4,0,0.4,0.8 -j 2 --out build/agreement_fast
+
+# ---- Long sine record on transistors against the noiseless model, outside CI ------------
+long-record: layout
+	signoff sim benches/long_record/long_record.toml long_record --corner typical --out build/long_record
 
 # ---- Decimator testbench in Icarus -------------------------------------------------------
 decimator:

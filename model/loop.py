@@ -119,15 +119,16 @@ def noise_levels(parameters):
 
 # ---- Loop ------------------------------------------------------------------------------
 
-def run(parameters, inputs, seed, start=None):
+def run(parameters, inputs, seed, start=None, noiseless=False):
     """Bits of the loop for input voltages, one a cycle. The bit decided on the output
-    at the end of a p2 drives the DAC in the next p2."""
+    at the end of a p2 drives the DAC in the next p2. noiseless drops the kT/C,
+    amplifier and comparator noise, as a transient on transistors has none."""
     parameters.check()
     inputs = np.asarray(inputs, dtype=float)
     grid, leak, step = integrator_tables(parameters)
     spacing = grid[1] - grid[0]
     rng = np.random.default_rng(seed)
-    input_rms, comparator_rms = noise_levels(parameters)
+    input_rms, comparator_rms = (0.0, 0.0) if noiseless else noise_levels(parameters)
     input_noise = rng.normal(0.0, input_rms, inputs.size)
     comparator_noise = rng.normal(0.0, comparator_rms, inputs.size)
 

@@ -42,3 +42,36 @@ def tone(vdd, phase, lead=0, share=0.5):
     amplitude = vdd / 2 * share
     index = np.arange(-lead, RECORD)
     return vdd / 2 + amplitude * np.sin(2 * np.pi * TONE_BIN * index / RECORD + phase)
+
+
+# ---- Short records under a Hann window -------------------------------------------------
+
+HANN_LOBE = 2
+
+
+def hann(points):
+    """Periodic Hann window. A tone on a bin spreads over that bin and its two
+    neighbours, and the main lobe spans +-2 bins."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+
+
+def hann_sndr_db(signal, tone_bin, band_bin):
+    """Signal power in the tone's lobe of seven bins against every other bin from the
+    first past the DC lobe through the Hann lobe of band_bin. With the tone at bin 8 and
+    the band edge at bin 16 (its second harmonic) the band sum covers bins 3 to 18.
+    A rectangular window would let the shaped noise above the band leak into it."""
+    signal = np.asarray(signal, dtype=float)
+    first, last = HANN_LOBE + 1, band_bin + HANN_LOBE
+    if signal.ndim != 1 or signal.size < 4 * last:
+        raise ValueError(f"a record of {signal.size} samples is too short for bin {last}")
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("the record holds values that are not numbers")
+    lobe = np.arange(tone_bin - HANN_LOBE - 1, tone_bin + HANN_LOBE + 2)
+    if lobe[0] < first or lobe[-1] > last:
+        raise ValueError(f"the tone's lobe at bin {tone_bin} does not lie in bins {first} to {last}")
+    power = np.abs(np.fft.rfft(hann(signal.size) * (signal - signal.mean()))) ** 2
+    rest = np.setdiff1d(np.arange(first, last + 1), lobe)
+    noise = power[rest].sum()
+    if not noise > 0:
+        raise ValueError("the record has no noise in the band")
+    return float(10 * np.log10(power[lobe].sum() / noise))

@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# long_record.py          Long sine record against the noiseless model
+# ==========================================================================
+"""Runs the whole modulator in fast mode with a -6 dBFS sine of 625 Hz over 4096
+counted cycles, at the corner that signoff gives, on signoff's header and netlist,
+and reads its SNDR under a Hann window over the 1.25 kHz band. The model, with its
+parameters from open-loop block runs at the same corner, runs noiseless on the same
+samples of the same sine, and over 32 tone phases for its spread. SIGNOFF_CYCLES
+shortens the record for a trial of the deck, which reads no SNDR, and SIGNOFF_STEPS
+sets another largest step (steps a period) for a step check."""
+
+import dataclasses
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+from agreement import run_deck  # noqa: E402
+import bench  # noqa: E402
+import loop  # noqa: E402
+import sndr  # noqa: E402
+
+SPEED = 1.0
+PERIOD = 3.125e-6
+RECORD = 4096
+TONE_BIN = 8
+BAND_BIN = 16
+WARMUP = 32
+PHASES = 32
+MODEL_SEED = 1
+
+
+def counted_cycles():
+    if "SIGNOFF_CYCLES" not in os.environ:
+        return RECORD
+    cycles = measure.environment_number("SIGNOFF_CYCLES")
+    if cycles < 16 or cycles != int(cycles):
+        raise measure.MeasureError(f"SIGNOFF_CYCLES = {cycles} is not a whole number of cycles")
+    return int(cycles)
+
+
+def trial_steps():
+    if "SIGNOFF_STEPS" not in os.environ:
+        return None
+    steps = measure.environment_number("SIGNOFF_STEPS")
+    if steps < 10 or steps != int(steps):
+        raise measure.MeasureError(f"SIGNOFF_STEPS = {steps} is not a whole number of steps a period")
+    return int(steps)
+
+
+def deck_text(header, netlist, cycles, steps=None):
+    """The long record bench with signoff's models and cells."""
+    text = (ROOT / "benches" / "long_record.sp").read_text()
+    text = text.replace(".include ../cells/modulator.spice",
+                        f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / "cells" / "modulator.spice"}"')
+    text, count = re.subn(r"(?m)^\.param speed=\S+ cycles=\S+ warmup=\S+$",
+                          f".param speed={SPEED:g} cycles={cycles} warmup={WARMUP}", text)
+    if count != 1:
+        raise measure.MeasureError("the long record deck has no speed, cycles and warmup line to set")
+    if steps is not None:
+        text, count = re.subn(r"(?m)^\.param steps=\S+$", f".param steps={steps}", text)
+        if count != 1:
+            raise measure.MeasureError("the long record deck has no steps line to set")
+    return text
+
+
+# ---- Cycle timing --------------------------------------------------------------------
+
+def cycle_index(times, total):
+    """Clock cycle of each time. The run's clock source starts cycle m at m periods,
+    and every read and sampling edge must fall in its own cycle, one a cycle."""
+    index = np.floor(np.asarray(times) / PERIOD).astype(int)
+    if index.size != total or np.any(index != np.arange(total)):
+        raise measure.MeasureError(f"{index.size} edges do not fall one in each of {total} cycles")
+    return index
+
+
+def sampling_instants(folder, vdd, total):
+    """Times at which CS holds vin in each cycle of the run, from the falls of p1e.
+    Their place in the period is the same in every cycle to within 1 % of it."""
+    time, (phase,) = measure.read_columns(folder / "sampling.txt", 1)
+    falls = measure.crossings(time, phase, vdd / 2, "fall")
+    cycle_index(falls, total)
+    place = falls - np.arange(total) * PERIOD
+    if np.ptp(place) > 0.01 * PERIOD:
+        raise measure.MeasureError(f"the fall of p1e moves by {np.ptp(place) * 1e9:.1f} ns in the period")
+    return float(np.median(place)) + np.arange(total) * PERIOD
+
+
+def tone_inputs(vdd, instants, phase=0.0):
+    """The deck's sine at the sampling instants, shifted by phase."""
+    frequency = TONE_BIN / (RECORD * PERIOD)
+    return vdd / 2 + vdd / 4 * np.sin(2 * np.pi * frequency * instants + phase)
+
+
+# ---- Record ----------------------------------------------------------------------------
+
+def transistor_bits(folder, cycles):
+    time, (clock, bit) = measure.read_columns(folder / "modulator.txt", 2)
+    high = measure.environment_number("SIGNOFF_VDD_LOGIC")
+    measure.ones_density(time, clock, bit, high, skip=WARMUP, count=cycles)
+    reads, bits = measure.cycle_bits(time, clock, bit, high)
+    cycle_index(reads, WARMUP + cycles)
+    measure.check_decisions(folder, time, clock, bit, high)
+    return bits, time.size / (WARMUP + cycles)
+
+
+def model_bits(parameters, instants, phase=0.0):
+    inputs = tone_inputs(parameters.vdd, instants, phase)
+    return loop.run(parameters, inputs, MODEL_SEED, noiseless=True)
+
+
+def record_sndr(bits):
+    return sndr.hann_sndr_db(2.0 * np.asarray(bits[WARMUP:], dtype=float) - 1, TONE_BIN, BAND_BIN)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = measure.environment_number("SIGNOFF_VDD")
+    cycles = counted_cycles()
+    steps = trial_steps()
+
+    # ---- Model parameters from open-loop block runs ----
+    before = bench.child_seconds()
+    parameters, figures = bench.characterise_corner(folder / "model", header, netlist, vdd,
+                                                    measure.environment_number("SIGNOFF_TEMP"), SPEED)
+    np.savez(folder / "model" / "parameters.npz", **dataclasses.asdict(parameters))
+    print(f"characterisation_cpu_s = {bench.child_seconds() - before:.1f}")
+
+    # ---- Transistor record ----
+    before = bench.child_seconds()
+    run_deck(folder, "long_record", deck_text(header, netlist, cycles, steps))
+    print(f"transient_cpu_s = {bench.child_seconds() - before:.1f}")
+    bits, points = transistor_bits(folder, cycles)
+    instants = sampling_instants(folder, vdd, WARMUP + cycles)
+    first = instants[WARMUP] / (RECORD * PERIOD / TONE_BIN)
+    print(f"cycles = {cycles}")
+    print(f"points_per_cycle = {points:.1f}")
+    print(f"sample_in_period_ns = {(instants[0] % PERIOD) * 1e9:.2f}")
+    print(f"tone_phase_deg = {360 * (first % 1):.3f}")
+    print(f"ones = {int(bits[WARMUP:].sum())}")
+
+    # ---- Model on the same samples ----
+    same = model_bits(parameters, instants)
+    print(f"model_ones = {int(same[WARMUP:].sum())}")
+    if cycles != RECORD:
+        raise measure.MeasureError(f"a trial of {cycles} cycles holds no {RECORD}-cycle record; no SNDR is read")
+    transistor = record_sndr(bits)
+    model = record_sndr(same)
+    spread = [record_sndr(model_bits(parameters, instants, 2 * np.pi * k / PHASES)) for k in range(PHASES)]
+    print(f"sndr_db = {transistor:.3f}")
+    print(f"model_sndr_db = {model:.3f}")
+    print(f"model_minus_transistor_db = {model - transistor:.3f}")
+    print(f"model_phases_low_db = {min(spread):.3f}")
+    print(f"model_phases_median_db = {float(np.median(spread)):.3f}")
+    print(f"model_phases_high_db = {max(spread):.3f}")
+    bench.print_parameters(parameters, figures)
+
+
+if __name__ == "__main__":
+    sys.exit(measure.run_command(main))
