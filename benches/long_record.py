@@ -112,13 +112,70 @@ def transistor_bits(folder, cycles):
     return bits, time.size / (WARMUP + cycles)
 
 
-def model_bits(parameters, instants, phase=0.0):
+def counted_start(folder, vdd):
+    """The integrator output at the decision edge that decides the first counted bit,
+    the end of the p2 before that cycle's p1."""
+    time, (phase, comparator_input) = measure.read_columns(folder / "decisions.txt", 2)
+    decisions = measure.decision_times(time, phase, vdd)
+    target = (WARMUP + 0.25) * PERIOD
+    nearest = int(np.argmin(np.abs(decisions - target)))
+    if abs(decisions[nearest] - target) > PERIOD / 4:
+        raise measure.MeasureError(f"no decision edge lies within a quarter period of {target:g} s")
+    return float(np.interp(decisions[nearest], time, comparator_input))
+
+
+def model_bits(parameters, instants, phase=0.0, start=None):
+    """Noiseless model bits on the sine's samples at instants, from mid-supply at power-up
+    or from start at the first counted cycle."""
     inputs = tone_inputs(parameters.vdd, instants, phase)
-    return loop.run(parameters, inputs, MODEL_SEED, noiseless=True)
+    if start is None:
+        return loop.run(parameters, inputs, MODEL_SEED, noiseless=True)[WARMUP:]
+    return loop.run(parameters, inputs[WARMUP:], MODEL_SEED, start=start, noiseless=True)
 
 
 def record_sndr(bits):
-    return sndr.hann_sndr_db(2.0 * np.asarray(bits[WARMUP:], dtype=float) - 1, TONE_BIN, BAND_BIN)
+    return sndr.hann_sndr_db(2.0 * np.asarray(bits, dtype=float) - 1, TONE_BIN, BAND_BIN)
+
+
+def compare(folder, parameters, vdd, cycles):
+    """Reads the run in folder and prints it beside the model."""
+    bits, points = transistor_bits(folder, cycles)
+    bits = bits[WARMUP:]
+    instants = sampling_instants(folder, vdd, WARMUP + cycles)
+    first = instants[WARMUP] / (RECORD * PERIOD / TONE_BIN)
+    start = counted_start(folder, vdd)
+    print(f"cycles = {cycles}")
+    print(f"points_per_cycle = {points:.1f}")
+    print(f"sample_in_period_ns = {(instants[0] % PERIOD) * 1e9:.2f}")
+    print(f"tone_phase_deg = {360 * (first % 1):.3f}")
+    print(f"counted_start_v = {start:.6f}")
+    print(f"ones = {int(bits.sum())}")
+
+    # ---- Model on the same samples ----
+    same = model_bits(parameters, instants)
+    state = model_bits(parameters, instants, start=start)
+    differ = np.nonzero(state != bits)[0]
+    print(f"model_ones = {int(same.sum())}")
+    print(f"model_same_start_ones = {int(state.sum())}")
+    print(f"model_same_start_first_other_bit = {int(differ[0]) if differ.size else -1}")
+    if cycles != RECORD:
+        raise measure.MeasureError(f"a trial of {cycles} cycles holds no {RECORD}-cycle record; no SNDR is read")
+    transistor = record_sndr(bits)
+    model = record_sndr(same)
+    print(f"sndr_db = {transistor:.3f}")
+    print(f"model_sndr_db = {model:.3f}")
+    print(f"model_minus_transistor_db = {model - transistor:.3f}")
+
+    # A millivolt in the start state moves a tonal first-order record by about a decibel.
+    nearby = [record_sndr(model_bits(parameters, instants, start=start + shift)) for shift in (-1e-3, 0.0, 1e-3)]
+    print(f"model_same_start_sndr_db = {nearby[1]:.3f}")
+    print(f"model_start_1mv_low_db = {min(nearby):.3f}")
+    print(f"model_start_1mv_high_db = {max(nearby):.3f}")
+
+    spread = [record_sndr(model_bits(parameters, instants, 2 * np.pi * k / PHASES)) for k in range(PHASES)]
+    print(f"model_phases_low_db = {min(spread):.3f}")
+    print(f"model_phases_median_db = {float(np.median(spread)):.3f}")
+    print(f"model_phases_high_db = {max(spread):.3f}")
 
 
 def main():
@@ -134,35 +191,13 @@ def main():
                                                     measure.environment_number("SIGNOFF_TEMP"), SPEED)
     np.savez(folder / "model" / "parameters.npz", **dataclasses.asdict(parameters))
     print(f"characterisation_cpu_s = {bench.child_seconds() - before:.1f}")
+    bench.print_parameters(parameters, figures)
 
     # ---- Transistor record ----
     before = bench.child_seconds()
     run_deck(folder, "long_record", deck_text(header, netlist, cycles, steps))
     print(f"transient_cpu_s = {bench.child_seconds() - before:.1f}")
-    bits, points = transistor_bits(folder, cycles)
-    instants = sampling_instants(folder, vdd, WARMUP + cycles)
-    first = instants[WARMUP] / (RECORD * PERIOD / TONE_BIN)
-    print(f"cycles = {cycles}")
-    print(f"points_per_cycle = {points:.1f}")
-    print(f"sample_in_period_ns = {(instants[0] % PERIOD) * 1e9:.2f}")
-    print(f"tone_phase_deg = {360 * (first % 1):.3f}")
-    print(f"ones = {int(bits[WARMUP:].sum())}")
-
-    # ---- Model on the same samples ----
-    same = model_bits(parameters, instants)
-    print(f"model_ones = {int(same[WARMUP:].sum())}")
-    if cycles != RECORD:
-        raise measure.MeasureError(f"a trial of {cycles} cycles holds no {RECORD}-cycle record; no SNDR is read")
-    transistor = record_sndr(bits)
-    model = record_sndr(same)
-    spread = [record_sndr(model_bits(parameters, instants, 2 * np.pi * k / PHASES)) for k in range(PHASES)]
-    print(f"sndr_db = {transistor:.3f}")
-    print(f"model_sndr_db = {model:.3f}")
-    print(f"model_minus_transistor_db = {model - transistor:.3f}")
-    print(f"model_phases_low_db = {min(spread):.3f}")
-    print(f"model_phases_median_db = {float(np.median(spread)):.3f}")
-    print(f"model_phases_high_db = {max(spread):.3f}")
-    bench.print_parameters(parameters, figures)
+    compare(folder, parameters, vdd, cycles)
 
 
 if __name__ == "__main__":

@@ -129,3 +129,18 @@ def test_tone_inputs_hold_eight_periods_at_minus_6_dbfs():
     assert np.max(np.abs(inputs)) == pytest.approx(0.2125, rel=1e-3)
     shifted = long_record.tone_inputs(0.85, instants, math.pi) - 0.425
     assert shifted == pytest.approx(-inputs, abs=1e-12)
+
+
+# ---- Start state of the counted record ------------------------------------------------------
+
+def test_counted_start_reads_the_edge_before_the_first_counted_cycle(tmp_path):
+    period, vdd, cycles = long_record.PERIOD, 0.85, long_record.WARMUP + 8
+    time = np.arange(cycles * 1000 + 1) * period / 1000
+    place = (time / period) % 1
+    p2eb = vdd * np.clip(np.minimum((place - 0.25) / 0.002, (0.75 - place) / 0.002) + 0.5, 0, 1)
+    out = 0.4 + 1e-3 * np.floor(time / period + 0.5)
+    np.savetxt(tmp_path / "decisions.txt", np.column_stack([time, p2eb, time, out]))
+    assert long_record.counted_start(tmp_path, vdd) == pytest.approx(0.4 + 1e-3 * long_record.WARMUP, abs=1e-9)
+    (tmp_path / "decisions.txt").write_text("0 0.1 0 0.4\n")
+    with pytest.raises(measure.MeasureError):
+        long_record.counted_start(tmp_path, vdd)
