@@ -29,7 +29,9 @@ xdut   vin clk speed bit_logic clk_logic vdd vdd_logic 0 modulator
 xbufb  bit_logic 0 0 vdd_logic vdd_logic bit_buffered sky130_fd_sc_hd__buf_2
 xbufc  clk_logic 0 0 vdd_logic vdd_logic clk_buffered sky130_fd_sc_hd__buf_2
 
-* ---- Warm-up, then the counted cycles ------------------------------------------
+* ---- Start in the working range, warm up, count ---------------------------------
+* CF starts empty, as in the modulator bench, so the output starts near its range
+.ic v(xdut.out)={vdd/2} v(xdut.xint.sum)={vdd/2}
 .save v(bit_logic) v(clk_logic) v(xdut.p2eb) v(xdut.out) v(xdut.p1e)
 .tran {per/steps} {(warmup+cycles)*per} 0 {per/steps}
 
