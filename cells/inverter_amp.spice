@@ -11,32 +11,26 @@
 * The nfet is at L 0.8 for speed, since gm per unit of gate capacitance goes
 * as 1/L^2 in weak inversion. The pfet is at L 1: at 0.8 V and 70 C the output
 * range ends 0.2 V below vdd, where an L 0.8 pull-up's output conductance set
-* the gain to 25.5 dB at fs. Every device is written finger by finger as drawn
-* (layout/integrator.py): a 5.4 um pfet as one device falls in another model
-* bin than three 1.8 um fingers, and the self-biased leg's trip point moves by
-* 50 mV at fast_hot.
-xmn  out  in   ns   vss  sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.8 ad=0.261 as=0.261 pd=2.38 ps=2.38
-* pull-up 5.4/1 in three fingers
-xmp1  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1.0 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xmp2  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1.0 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xmp3  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1.0 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* source switches, 3/0.15 in two fingers and 9/0.25 in five. The pfet switches
-* are standard threshold. Low-threshold ones leaked 2 uA through the fifteen
-* disabled legs at fs, 0.8 V, 70 C and lifted the slow-mode trip point to
-* 0.66 V, where the gain was 20 dB.
-xsn1  ns   on   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsn2  ns   on   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsp1  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsp2  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsp3  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsp4  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsp5  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* the gain to 25.5 dB at fs. Every device is one finger, as drawn
+* (layout/integrator.py) and as in vinv_leg. The kit bins by finger width, so
+* a device split into fingers is another device and moves the trip point.
+* The 5.4 um pull-up as one finger is weaker than three 1.8 um fingers. With
+* the nfet at 0.9 um the leg lost 30 % of its current at slow_cold, so the
+* nfet is 1.8 um wide, which restores the current and puts the trip point
+* 10 mV to 40 mV nearer mid-supply.
+xmn  out  in   ns   vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.8  ad=0.522 as=0.522 pd=4.18  ps=4.18
+xmp  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1.0  ad=1.566 as=1.566 pd=11.38 ps=11.38
+* source switches. The pfet switch is standard threshold. A low-threshold one
+* leaked 2 uA through the fifteen disabled legs at fs, 0.8 V, 70 C and lifted
+* the slow-mode trip point to 0.66 V, where the gain was 20 dB.
+xsn  ns   on   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xsp  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=9.0 l=0.25 ad=2.61  as=2.61  pd=18.58 ps=18.58
 * ps tie, on while the leg is off. Without it an off leg's ps follows out
 * only through its pull-up at a negative Vsg. After a falling step in slow
 * mode at fast_hot, ps still lagged out by 38 mV at the end of p2, and its
 * coupling to the gate moved out by 0.8 mV over the next 50 us. Standard
 * threshold, so the tie leaks little while its leg is on.
-xtie  ps   on   out  vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie ps   on   out  vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 .ends inverter_leg
 
 * ---- Amplifier ---------------------------------------------------------------

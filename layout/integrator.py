@@ -165,6 +165,21 @@ def tap_post(lay, x0, y0, y1, net):
     return Strip(net, cx, lo, 'down')
 
 
+def well_tie(lay, router, x0, x1, yc, xc):
+    """A horizontal well tap joined on local interconnect only, so the metal-1
+    strips of the devices beside it pass over it; one via stack at xc takes it
+    to a vdd track."""
+    lay.rect(TAP, x0, yc - 0.205, x1, yc + 0.205)
+    lay.rect(NSDM, x0 - 0.125, yc - 0.33, x1 + 0.125, yc + 0.33)
+    xs = contact_column(x0, x1, LIC, 0.34, 0.12)
+    for xl in xs:
+        lay.rect(LICON, xl - LIC / 2, yc - LIC / 2, xl + LIC / 2, yc + LIC / 2)
+    lay.rect(LI, xs[0] - LIC / 2 - 0.08, yc - LIC / 2, max(xs[-1], xc) + LIC / 2 + 0.08, yc + LIC / 2)
+    lay.rect(MCON, xc - LIC / 2, yc - LIC / 2, xc + LIC / 2, yc + LIC / 2)
+    router.via1(xc, yc)
+    router.track('vdd', yc, xc - 0.3, xc + 0.3)
+
+
 # ---- Tracks and risers -------------------------------------------------------------------
 class Router:
     """Metal-2 tracks in bands, one per net and band, and one metal-3 riser
@@ -327,16 +342,19 @@ def mim_array(lay, router, x0, y0):
 
 
 # ---- The amplifier: sixteen legs and the speed inverter ----------------------------------
-LEG_PITCH = 5.0      # widest device of a leg (4.16 um) and 0.84 um to the next
+# leg devices as (w, l), each one finger as in cells/inverter_amp.spice
+NSW, MN, MP, PSW, TIE = (3.0, 0.15), (1.8, 0.8), (5.4, 1.0), (9.0, 0.25), (0.42, 0.15)
+TIE_X = PSW[1] + 2 * SD + 0.61      # the tie beside its switch
+LEG_PITCH = 3.0      # switch and tie (2.17 um) and 0.83 um to the next leg
 
 
 def amplifier(lay, router, X0, Y0):
     """Legs side by side, each a column of four device rows:
-        psw   pfet 9/0.25, five fingers of 1.8   source switch (gate speedb)
+        psw   pfet 9/0.25                        source switch (gate speedb)
               and beside it the ps tie, pfet 0.42/0.15 (gate speed)
-        mp    pfet 5.4/1, three fingers of 1.8
-        mn    nfet 0.9/0.8, one finger
-        nsw   nfet 3/0.15, two fingers of 1.5    source switch (gate speed)
+        mp    pfet 5.4/1
+        mn    nfet 1.8/0.8
+        nsw   nfet 3/0.15                        source switch (gate speed)
     Leg 1's switches are tied on and its tie off. The pfet switches and the
     ties are standard threshold, every other device low threshold. The node
     between a device and its switch is a metal-1 bar in the gap between
@@ -347,43 +365,45 @@ def amplifier(lay, router, X0, Y0):
     xend = xinv + 1.6
     y_pt = Y0                      # substrate tap rail (vss)
     y_nsw = y_pt + 0.35 + 3 * TRACK_PITCH + 0.2 + 0.58
-    y_mn = y_nsw + 1.5 + 0.9
-    mid_edge = y_mn + 0.9 + 0.58 + 0.2
+    y_mn = y_nsw + NSW[0] + 0.9
+    mid_edge = y_mn + MN[0] + 0.58 + 0.2
     y_mp = mid_edge + 2 * TRACK_PITCH + 0.2 + 0.58
-    y_psw = y_mp + 1.8 + 0.9
-    top_edge = y_psw + 1.8 + 0.58 + 0.2
+    y_wt = y_mp + MP[0] + 0.5    # well tap between pull-ups and switches
+    y_psw = y_wt + 0.5
+    top_edge = y_psw + PSW[0] + 0.58 + 0.2
     y_nt = top_edge + 4 * TRACK_PITCH + 0.35   # well tap rail (vdd)
 
     bot, mid, top, ps_bars, ns_bars = [], [], [], [], []
     for i, x in enumerate(xs):
         on, onb = ('vdd', 'vss') if i == 0 else ('speed', 'speedb')
-        st, _ = mos(lay, x, y_nsw, 1.5, 0.15, 2, ('vss', 'ns'), ('down', 'up'), on, 'bot', 'n')
+        st, _ = mos(lay, x, y_nsw, *NSW, 1, ('vss', 'ns'), ('down', 'up'), on, 'bot', 'n')
         bot += [s for s in st if s.net != 'ns']
         ns = [s for s in st if s.net == 'ns']
-        st, _ = mos(lay, x, y_mn, 0.9, 0.8, 1, ('out', 'ns'), ('up', 'down'), 'gate', 'top', 'n')
+        st, _ = mos(lay, x, y_mn, *MN, 1, ('out', 'ns'), ('up', 'down'), 'gate', 'top', 'n')
         mid += [s for s in st if s.net != 'ns']
         ns_bars.append(ns + [s for s in st if s.net == 'ns'])
-        st, _ = mos(lay, x, y_mp, 1.8, 1.0, 3, ('out', 'ps'), ('down', 'up'), 'gate', 'bot', 'p')
+        st, _ = mos(lay, x, y_mp, *MP, 1, ('out', 'ps'), ('down', 'up'), 'gate', 'bot', 'p')
         mid += [s for s in st if s.net != 'ps']
         ps = [s for s in st if s.net == 'ps']
-        st, _ = mos(lay, x, y_psw, 1.8, 0.25, 5, ('vdd', 'ps'), ('up', 'down'), onb, 'top', 'p')
+        st, _ = mos(lay, x, y_psw, *PSW, 1, ('vdd', 'ps'), ('up', 'down'), onb, 'top', 'p')
         top += [s for s in st if s.net != 'ps']
         ps += [s for s in st if s.net == 'ps']
-        st, _ = mos(lay, x + 3.6, y_psw, 0.42, 0.15, 1, ('ps', 'out'), ('down', 'up'), on, 'top', 'p')
+        st, _ = mos(lay, x + TIE_X, y_psw, *TIE, 1, ('ps', 'out'), ('down', 'up'), on, 'top', 'p')
         top += [s for s in st if s.net != 'ps']
         ps_bars.append(ps + [s for s in st if s.net == 'ps'])
     # speed inverter
     st, _ = mos(lay, xinv, y_nsw, 0.42, 0.15, 1, ('vss', 'speedb'), ('down', 'down'), 'speed', 'bot', 'n')
     bot += st
-    st, box = mos(lay, xinv, y_psw + 1.8 - 0.84, 0.84, 0.35, 1, ('vdd', 'speedb'), ('up', 'up'), 'speed', 'top', 'p')
+    st, box = mos(lay, xinv, y_psw + PSW[0] - 0.84, 0.84, 0.35, 1, ('vdd', 'speedb'), ('up', 'up'), 'speed', 'top', 'p')
     top += st
     lay.rect(LVTN, box[0] - 0.18, box[1] - 0.18, box[2] + 0.18, box[3] + 0.18)
     for bars in ns_bars:
-        router.bar(bars, y_nsw + 1.5 + 0.45)
+        router.bar(bars, y_nsw + NSW[0] + 0.45)
     for bars in ps_bars:
-        router.bar(bars, y_mp + 1.8 + 0.45)
+        router.bar(bars, y_mp + MP[0] + 0.45)
 
     x0 = X0 - 0.7
+    well_tie(lay, router, x0, xinv, y_wt, xinv + 0.8)
     rail = tap_rail(lay, x0, xend, y_pt, 'p')
     router.track('vss', y_pt, rail[0], rail[1])
     router.band(bot, ['speed', 'speedb', 'vdd'], y_nsw - 0.58 - 0.2, 'down', rails={'vss': y_pt})
@@ -392,11 +412,11 @@ def amplifier(lay, router, X0, Y0):
     router.track('vdd', y_nt, rail[0], rail[1])
     router.band(top, ['speedb', 'speed', 'vss', 'out'], top_edge, 'up', rails={'vdd': y_nt})
 
-    lay.rect(LVTN, x0, y_nsw - 0.18, xend, y_mn + 0.9 + 0.18)
-    lay.rect(LVTN, x0, y_mp - 0.18, xend, y_mp + 1.8 + 0.18)
-    # A tie stands 0.6 um from its switch, too close for implants of their
+    lay.rect(LVTN, x0, y_nsw - 0.18, xend, y_mn + MN[0] + 0.18)
+    lay.rect(LVTN, x0, y_mp - 0.18, xend, y_mp + MP[0] + 0.18)
+    # A tie stands 0.61 um from its switch, too close for implants of their
     # own, so one implant covers the switch row.
-    lay.rect(PSDM, X0 - 0.125, y_psw - 0.125, xs[-1] + 3.6 + 0.73 + 0.125, y_psw + 1.8 + 0.125)
+    lay.rect(PSDM, X0 - 0.125, y_psw - 0.125, xs[-1] + TIE_X + TIE[1] + 2 * SD + 0.125, y_psw + PSW[0] + 0.125)
     lay.rect(NWELL, x0 - 0.5, y_mp - 0.4, xend + 0.5, y_nt + 0.6)
     return xend + 0.5, y_nt + 0.6
 
