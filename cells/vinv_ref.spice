@@ -6,11 +6,12 @@
 
 * ---- One replica leg ---------------------------------------------------------
 .subckt vinv_leg in out on onb vdd vss
-* the same single-finger devices as inverter_leg and the drawn legs
+* the same devices and fingers as inverter_leg and the drawn legs
 xmn  out  in   ns   vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.8  ad=0.522 as=0.522 pd=4.18  ps=4.18
 xmp  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1.0  ad=1.566 as=1.566 pd=11.38 ps=11.38
 xsn  ns   on   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-xsp  ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=9.0 l=0.25 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xsp1 ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58  ps=9.58
+xsp2 ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58  ps=9.58
 xtie ps   on   out  vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 .ends vinv_leg
 

@@ -165,21 +165,6 @@ def tap_post(lay, x0, y0, y1, net):
     return Strip(net, cx, lo, 'down')
 
 
-def well_tie(lay, router, x0, x1, yc, xc):
-    """A horizontal well tap joined on local interconnect only, so the metal-1
-    strips of the devices beside it pass over it; one via stack at xc takes it
-    to a vdd track."""
-    lay.rect(TAP, x0, yc - 0.205, x1, yc + 0.205)
-    lay.rect(NSDM, x0 - 0.125, yc - 0.33, x1 + 0.125, yc + 0.33)
-    xs = contact_column(x0, x1, LIC, 0.34, 0.12)
-    for xl in xs:
-        lay.rect(LICON, xl - LIC / 2, yc - LIC / 2, xl + LIC / 2, yc + LIC / 2)
-    lay.rect(LI, xs[0] - LIC / 2 - 0.08, yc - LIC / 2, max(xs[-1], xc) + LIC / 2 + 0.08, yc + LIC / 2)
-    lay.rect(MCON, xc - LIC / 2, yc - LIC / 2, xc + LIC / 2, yc + LIC / 2)
-    router.via1(xc, yc)
-    router.track('vdd', yc, xc - 0.3, xc + 0.3)
-
-
 # ---- Tracks and risers -------------------------------------------------------------------
 class Router:
     """Metal-2 tracks in bands, one per net and band, and one metal-3 riser
@@ -342,15 +327,16 @@ def mim_array(lay, router, x0, y0):
 
 
 # ---- The amplifier: sixteen legs and the speed inverter ----------------------------------
-# leg devices as (w, l), each one finger as in cells/inverter_amp.spice
-NSW, MN, MP, PSW, TIE = (3.0, 0.15), (1.8, 0.8), (5.4, 1.0), (9.0, 0.25), (0.42, 0.15)
-TIE_X = PSW[1] + 2 * SD + 0.61      # the tie beside its switch
-LEG_PITCH = 3.0      # switch and tie (2.17 um) and 0.83 um to the next leg
+# leg devices as (w, l) of one finger, as in cells/inverter_amp.spice; the
+# pfet switch is two fingers around its ps strip
+NSW, MN, MP, PSW, TIE = (3.0, 0.15), (1.8, 0.8), (5.4, 1.0), (4.5, 0.25), (0.42, 0.15)
+TIE_X = 2 * PSW[1] + 3 * SD + 0.61      # the tie beside its switch
+LEG_PITCH = 3.6      # switch and tie (2.71 um) and 0.89 um to the next leg
 
 
 def amplifier(lay, router, X0, Y0):
     """Legs side by side, each a column of four device rows:
-        psw   pfet 9/0.25                        source switch (gate speedb)
+        psw   pfet 9/0.25, two fingers of 4.5    source switch (gate speedb)
               and beside it the ps tie, pfet 0.42/0.15 (gate speed)
         mp    pfet 5.4/1
         mn    nfet 1.8/0.8
@@ -368,8 +354,7 @@ def amplifier(lay, router, X0, Y0):
     y_mn = y_nsw + NSW[0] + 0.9
     mid_edge = y_mn + MN[0] + 0.58 + 0.2
     y_mp = mid_edge + 2 * TRACK_PITCH + 0.2 + 0.58
-    y_wt = y_mp + MP[0] + 0.5    # well tap between pull-ups and switches
-    y_psw = y_wt + 0.5
+    y_psw = y_mp + MP[0] + 0.9
     top_edge = y_psw + PSW[0] + 0.58 + 0.2
     y_nt = top_edge + 4 * TRACK_PITCH + 0.35   # well tap rail (vdd)
 
@@ -385,7 +370,7 @@ def amplifier(lay, router, X0, Y0):
         st, _ = mos(lay, x, y_mp, *MP, 1, ('out', 'ps'), ('down', 'up'), 'gate', 'bot', 'p')
         mid += [s for s in st if s.net != 'ps']
         ps = [s for s in st if s.net == 'ps']
-        st, _ = mos(lay, x, y_psw, *PSW, 1, ('vdd', 'ps'), ('up', 'down'), onb, 'top', 'p')
+        st, _ = mos(lay, x, y_psw, *PSW, 2, ('vdd', 'ps'), ('up', 'down'), onb, 'top', 'p')
         top += [s for s in st if s.net != 'ps']
         ps += [s for s in st if s.net == 'ps']
         st, _ = mos(lay, x + TIE_X, y_psw, *TIE, 1, ('ps', 'out'), ('down', 'up'), on, 'top', 'p')
@@ -403,7 +388,6 @@ def amplifier(lay, router, X0, Y0):
         router.bar(bars, y_mp + MP[0] + 0.45)
 
     x0 = X0 - 0.7
-    well_tie(lay, router, x0, xinv, y_wt, xinv + 0.8)
     rail = tap_rail(lay, x0, xend, y_pt, 'p')
     router.track('vss', y_pt, rail[0], rail[1])
     router.band(bot, ['speed', 'speedb', 'vdd'], y_nsw - 0.58 - 0.2, 'down', rails={'vss': y_pt})
