@@ -11,23 +11,21 @@
 * The nfet is at L 0.8 for speed, since gm per unit of gate capacitance goes
 * as 1/L^2 in weak inversion. The pfet is at L 1: at 0.8 V and 70 C the output
 * range ends 0.2 V below vdd, where an L 0.8 pull-up's output conductance set
-* the gain to 25.5 dB at fs. The devices are written as drawn
-* (layout/integrator.py) and as in vinv_leg, and every device is one finger
-* but the pfet switch. The kit bins by finger width, so a device split into
-* fingers is another device and moves the trip point.
-* The 5.4 um pull-up as one finger is weaker than three 1.8 um fingers. With
-* the nfet at 0.9 um the leg lost 30 % of its current at slow_cold, so the
-* nfet is 1.8 um wide, which restores the current and puts the trip point
-* 10 mV to 40 mV nearer mid-supply.
+* the gain to 25.5 dB at fs. Every device but the pfet switch is one finger,
+* written as drawn (layout/integrator.py) and as in vinv_leg. The kit bins by
+* finger width, so the fingers must change in all three places together.
+* The pull-up as one 5.4 um finger is weaker than as three of 1.8 um, so the
+* nfet is 1.8 um wide rather than 0.9 um. The leg current then stays within
+* 12 % of the three-finger leg's, the trip point is 29 mV to 41 mV lower, and
+* the gain at fs, 0.8 V, 70 C is 28.2 dB.
 xmn  out  in   ns   vss  sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.8  ad=0.522 as=0.522 pd=4.18  ps=4.18
 xmp  out  in   ps   vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1.0  ad=1.566 as=1.566 pd=11.38 ps=11.38
-* source switches, 3/0.15 in one finger and 9/0.25 in two fingers that share
-* their ps strip. As one 9 um finger the pfet switch put twice the junction
-* on ps, which an off leg's tie must carry as out moves, and the step error
-* at slow_cold in slow mode rose from 0.53 % to 0.91 %. The pfet switch is
-* standard threshold. A low-threshold one leaked 2 uA through the fifteen
-* disabled legs at fs, 0.8 V, 70 C and lifted the slow-mode trip point to
-* 0.66 V, where the gain was 20 dB.
+* source switches, 3/0.15 in one finger and 9/0.25 in two. The two pfet
+* fingers share their ps strip in the drawing, which puts half the junction
+* of one 9 um finger on ps. An off leg's tie must charge that junction as out
+* moves. The pfet switch is standard threshold. A low-threshold one leaked
+* 2 uA through the fifteen disabled legs at fs, 0.8 V, 70 C and lifted the
+* slow-mode trip point to 0.66 V, where the gain was 20 dB.
 xsn  ns   on   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xsp1 ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58  ps=9.58
 xsp2 ps   onb  vdd  vdd  sky130_fd_pr__pfet_01v8    w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58  ps=9.58

@@ -162,9 +162,9 @@ size beside the device. The main sizes are listed below.
    * - Block
      - Content
    * - inverter_amp
-     - 16 legs, each nfet_01v8_lvt 0.9/0.8 um and pfet_01v8_lvt 5.4/1 um (three
-       fingers of 1.8 um) with source switches (nfet_01v8_lvt 3/0.15 um, pfet_01v8
-       9/0.25 um); leg 1 always on. The nfet's L of 0.8 um sets gm per unit of gate
+     - 16 legs, each nfet_01v8_lvt 1.8/0.8 um and pfet_01v8_lvt 5.4/1 um, both in one
+       finger, with source switches (nfet_01v8_lvt 3/0.15 um, pfet_01v8 9/0.25 um in two
+       fingers); leg 1 always on. The nfet's L of 0.8 um sets gm per unit of gate
        capacitance for the slow_cold time constant, and the pfet's L of 1 um the gain at
        the top of the output range at 0.8 V and 70 C (``doc/plots/gmid_tables.png``,
        made by ``benches/gmid/gmid_tables.py``). The standard-threshold pfet switches

@@ -327,8 +327,8 @@ def mim_array(lay, router, x0, y0):
 
 
 # ---- The amplifier: sixteen legs and the speed inverter ----------------------------------
-# leg devices as (w, l) of one finger, as in cells/inverter_amp.spice; the
-# pfet switch is two fingers around its ps strip
+# leg devices as (w, l) of one finger, as in cells/inverter_amp.spice. The
+# pfet switch is two fingers around its ps strip.
 NSW, MN, MP, PSW, TIE = (3.0, 0.15), (1.8, 0.8), (5.4, 1.0), (4.5, 0.25), (0.42, 0.15)
 TIE_X = 2 * PSW[1] + 3 * SD + 0.61      # the tie beside its switch
 LEG_PITCH = 3.6      # switch and tie (2.71 um) and 0.89 um to the next leg
