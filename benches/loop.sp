@@ -50,14 +50,15 @@ xcmp    y bit_unused bitb_unused p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 comparato
 cwire_out y 0 10f
 
 * Wiring of the drawn core, which these schematic subcircuits lack, lumped from
-* Magic's extraction of layout/integrator.py (signoff extract, typical): gate
-* 88 fF in all, of which 20 fF to out and 22 fF to top (beside CH, left out
-* here); out 110 fF, of which 19 fF to sum and 20 fF to track (beside CF and
-* CT, left out); sum 36 fF. Couplings to other nets are taken to ground.
+* Magic's extraction of layout/integrator.py with its single-finger legs and ps
+* ties: gate 81 fF in all, of which 20 fF to out and 21 fF to top (beside CH,
+* left out here); out 149 fF, of which 19 fF to sum and 20 fF to track (beside
+* CF and CT, left out); sum 37 fF, of which 19 fF to out. Couplings to other
+* nets are taken to ground.
 cdrawn_go   gate y   20f
-cdrawn_gate gate 0   46f
-cdrawn_out  y    0   51f
-cdrawn_sum  sum  0   8f
+cdrawn_gate gate 0   40f
+cdrawn_out  y    0   90f
+cdrawn_sum  sum  0   17f
 
 lgate   y      gate   1e15
 lsum    sum    vinv   1e15
