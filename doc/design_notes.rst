@@ -1177,3 +1177,231 @@ every core, so that its rows and faults can use the cores that the other two lea
 they end; that change of job counts came after this run and has been started from a clean
 clone (ten ngspice runs on the eight cores) but not run to its end.
 
+
+14 Sign-off run time with the rebuilt benches
+=============================================
+
+14.1 Where the whole-circuit runs start
+---------------------------------------
+
+The modulator, agreement and long-record decks set the integrator output and the summing
+node to mid-supply at the start (``.ic``), so CF starts empty and the output starts within
+about 0.3 V of its working range. From the rail the output took about eleven cycles to
+reach its range at typical and a quarter of full scale, and at +0.8 of full scale in fast
+mode it was still at 0.497 V at cycle 23, so the 32-cycle warm-up had little to spare.
+From the initial condition, 16-cycle runs at typical, slow_cold and fast_hot, both modes,
+at ±0.8 of full scale, put the output in its working band within one or two cycles, and
+within seven at slow_cold at +0.8 of full scale, the slowest case. The decks now count from
+cycle 16 (``measure.WARM_CYCLES``), 272 cycles a run against 288, and the model skips the
+same 16 cycles in the agreement bench.
+
+14.2 The largest step
+---------------------
+
+In fast mode the whole-circuit decks step at most a fiftieth of the period. ``make
+stepcheck`` at a quarter of full scale in fast mode (2026-12-24, extracted core) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Points a cycle (1/50, 1/100, 1/200)
+     - Ones density (256 cycles)
+     - Wrong or unheld decisions
+     - Edge difference, 1/50 against 1/200
+   * - typical
+     - 153.3, 198.0, 291.6
+     - 0.62891 in each
+     - none in any run
+     - 0.054 mV
+   * - slow_cold
+     - 151.4, 193.1, 283.0
+     - 0.62891 in each
+     - none in any run
+     - 0.255 mV
+
+Both measures of R12 hold. Slow mode keeps a hundredth, since a fiftieth moved the edges
+at slow_cold by 0.83 mV. A 40-cycle profile at typical in fast mode (``rusage all``)
+took 6141 accepted and 1429 rejected points and 38,180 iterations in 47.2 s at a fiftieth,
+against 7916, 1413, 43,525 and 61.8 s at a hundredth, so the fiftieth saves about a quarter
+of a fast-mode run.
+
+``.option bypass=1``, which skips the evaluation of devices whose terminal voltages have
+not moved, cut the device evaluation time by 38 % in the same profile, but the output at
+the decision edges drifted steadily away from the run without it, to 2.65 mV after 40
+edges, against the 0.5 mV that R12 allows. It is not used.
+
+The model's integrator characterisation deck was tried at a hundredth of the period in
+place of a two-hundredth. It saved only about 13 % of its CPU time and moved the fitted
+offset by 0.16 mV to 0.28 mV, so it keeps the finer step.
+
+The Vinv start-up bench had no largest step and took at least a thousand points a cycle.
+At a hundredth of the period it takes about 211 points a cycle and reads the same cycle
+counts as before (1 and 2 at typical, 1 and 3 at slow_cold, 1 and 2 at fast_hot, slow and
+fast mode).
+
+14.3 The step bench
+-------------------
+
+The step bench started the whole modulator from power-up and ran six transients of 33
+cycles at a five-hundredth of the period. It now starts with the amplifier input and the
+summing node at the operating point's Vinv, warms up for six cycles at the coarse step and
+forces the fine step only from cycle 6 on, with the corners of a dummy PWL source into a
+resistor. Up to a stretch, the normal and stretched runs take the same time points, and
+the bench checks that they agree there to 100 nV. The two cycles read follow each other and
+are chosen so that the DAC levels before them differ.
+
+The comparison below was run on the extracted core (``signoff sim
+signoff/fagusdelta.toml integrator_step``, 2026-12-24). The old bench is the one of
+802abae. The new bench was also run on a scratch copy started from power-up and reading
+cycles 30 and 31, as the old bench did, to compare like states, and with its fine step
+halved. The step error is given in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Old bench
+     - New bench, old states
+     - New bench
+     - New bench, step halved
+   * - slow_cold, slow
+     - 0.5322
+     - 0.5335
+     - 0.4739
+     - 0.4739
+   * - slow_cold, fast
+     - 0.4835
+     - 0.4842
+     - 0.4755
+     - 0.4756
+   * - fast_hot, slow
+     - 0.0803
+     - 0.0734
+     - 0.0727
+     - 0.0725
+   * - fast_hot, fast
+     - 0.0113
+     - 0.0044
+     - 0.0044
+     - 0.0044
+   * - typical, slow
+     - 0.0640
+     - not run
+     - 0.1545
+     - not run
+   * - typical, fast
+     - 0.0042
+     - not run
+     - 0.0020
+     - not run
+
+In like states the new bench reads the old figures at slow_cold within 0.0013, about the
+0.001 that halving the old bench's step made there (13). At fast_hot the two benches
+differ case by case by up to 0.018 in either direction (0.0416 against 0.0593 for the same
+rising step in slow mode, 0.0113 against 0.0034 in fast mode), more than halving either
+bench's step moves the figure (0.0047 for the old, 0.0002 for the new). The corners of the dummy source restart the integration
+with a backward-Euler step, which damps the trapezoidal ringing that the old bench carried
+between clock edges; that this is the whole of the difference was not run down. The
+figures there are a thirteenth and a ninetieth of the limit.
+
+From its own start the new bench reads other states of the loop, so its figure differs
+from the old one by more than the step tolerance: the step error depends on the level
+and the history of the step, from 0.0006 % to 0.5335 % among the cases read at slow_cold in
+slow mode. Among the cases that follow a change of DAC level the two starts read the same
+band at slow_cold (0.41 % to 0.53 %). At typical in slow mode the new start reads one step
+(0.432 V to 0.348 V) at 0.1545 %, higher than any case of the old bench. The figure is the
+worst of four cases in either bench, not the worst over the loop's states.
+
+The new bench took 160 s to 295 s of wall time a run with eight to ten runs on the eight
+cores, against 896 s to 957 s for the old bench beside it. Under the CF fault it reads
+1.772 % at slow_cold in fast mode (1.508 % on the old bench), so settling_fast still catches
+that fault.
+
+14.4 The planted faults on the rows that catch them
+---------------------------------------------------
+
+CH returned to the summing node (``tests/faults/ch_to_sum.patch``) loses the CDS, which
+shows as an offset. On the whole modulator at typical in fast mode, a quarter of full
+scale, the patched copy counts 171 ones against 160 (density error 0.043 against 0.02), so
+the fault is aimed at density_fast. Its SNDR moves by 0.2 dB only (10.4).
+
+The model now runs with any CDS memory whose magnitude is below half the step gain, a
+negative one among them, and refuses only values it cannot use, so the rule of 10.6 that
+took a small negative memory as zero is gone. Under the CF fault the model bench in slow
+mode (``signoff sim signoff/fagusdelta.toml model --at speed=0`` on a patched copy,
+extracted core, 2026-12-24) read 52.22 dB at typical, 49.04 dB at slow_cold and 53.04 dB at
+fast_hot, the lowest of four records each; at fast_hot the characterisation measured a
+memory of −0.0249, which the model used. sndr_slow fails at slow_cold, so the CF patch is
+planted a second time (``cf_one_unit_model``), aimed at sndr_slow, and is the circuit fault
+caught on a model row. The first entry stays aimed at settling_fast.
+
+14.5 Single-finger legs
+-----------------------
+
+The two 16-leg arrays set most of a whole-circuit run's cost, since the cost goes with
+devices times iterations. Each leg of the amplifier and of the replica was written finger
+by finger, twelve devices. It is now six: the nfet (1.8/0.8), the pull-up (5.4/1), the nfet
+switch (3/0.15) as one finger each, the pfet switch (9/0.25) as two fingers around a shared
+ps strip, and the ps tie, in the schematic, the replica and the drawing alike. The pull-up
+as one 5.4 µm finger falls in another bin and is weaker than three 1.8 µm fingers, so the
+nfet was widened from 0.9 µm to 1.8 µm. The trip point moved 29 mV to 41 mV lower and the
+gain rose at every corner and crossing (``signoff sim`` of ``amp`` at the sign-off corners
+and five crossings, both modes, schematic, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vinv, twelve devices
+     - Vinv, six devices
+     - Gain, twelve devices
+     - Gain, six devices
+   * - typical
+     - 0.4765 V
+     - 0.4441 V
+     - 31.29 dB
+     - 31.98 dB
+   * - slow_cold
+     - 0.4184 V
+     - 0.3896 V
+     - 30.99 dB
+     - 31.70 dB
+   * - fast_hot
+     - 0.5426 V
+     - 0.5021 V
+     - 28.37 dB
+     - 30.04 dB
+   * - fs_hot
+     - 0.5606 V
+     - 0.5199 V
+     - 26.63 dB
+     - 28.19 dB
+
+The margin at fs, 0.8 V, 70 °C grew from 0.63 dB to 2.19 dB. The drawn core passes DRC,
+LVS and extraction and grew from 11651 µm² to 11789 µm². On the extracted core the worst
+step error is 0.515 % (slow_cold, slow mode), Vinv starts in 1 to 3 cycles, the density
+error at a quarter of full scale is at most 0.0078 at the sign-off corners and 0.0195 at
+fs_hot, every decision passed its check, and power at typical is 0.457 µW and 5.74 µW
+(``signoff sim signoff/fagusdelta.toml`` of ``integrator_step``, ``vinv_startup`` and
+``modulator`` at the three corners in both modes, and of ``modulator`` at fs_hot in
+``signoff/crossings.toml``, 2026-12-24). The loop bench's lumped wiring was taken from the
+new extraction (gate 81 fF, out 149 fF, sum 37 fF), and the worst integrator phase margin
+reads 80.6°, the Vinv loop's 86.6° (fast_hot, fast mode).
+
+A 40-cycle profile at typical in fast mode (``rusage all``) took the same 6150 accepted
+points and 37,887 iterations with 477 transistors against 669, and 2594 equations against
+3554. Its CPU time fell by 29 % when the two runs ran side by side, and by 55 % in a first
+pair under uneven load, so about 30 % is the saving to expect.
+
+With the largest step changed on scratch copies of the modulator deck, the density at
+fs_hot counted 165, 164 and 164 ones at a hundredth, a two-hundredth and a four-hundredth
+in slow mode, and 164, 163 and 163 at a fiftieth, a hundredth and a two-hundredth in fast
+mode. The runs at the sign-off steps there part from the finer ones in the first cycles,
+where the output stands at the top rail, and in slow mode the output at the later
+decision edges then differs from the finer runs by 17 mV to 98 mV, up to about one
+integrator step. With the twelve-device legs the same slow-mode runs agreed within
+0.12 mV, while in fast mode the fiftieth already parted from the finer runs. The density
+stays within one count of the finer runs and within its limit, and no decision failed its
+check. Why the start from the rail parts the runs was not run down. The fs_hot runs are
+outside R12's check, which ``make stepcheck`` makes at typical and slow_cold.

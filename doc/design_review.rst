@@ -9,14 +9,17 @@ R7), and the architecture carries each fix. A second reading of the plan found t
 (R8, R9). The first transistor cut was then read cell by cell and simulated one corner at
 a time, which found six faults (F1 to F6), and a reading of their repairs found three
 more (R10 to R12). A review of the corners, the drawn core and the model, with the whole
-modulator run at the crossings of the operating range, found seven more (C1 to C7).
+modulator run at the crossings of the operating range, found seven more (C1 to C7). A
+review of the operating-range landing, with single benches timed and profiled and a long
+transistor record compared with the model, found seven more (S1 to S7).
 
 1 Findings
 ==========
 
 The findings, their fixes and the test or run that covers each are listed in the table
-below. Every covering test and run exists; a figure that still misses its limit stands
-in ``signoff/pending``.
+below. Every covering test and run exists except for S4 and S7, whose fixes come with the
+comparator's rebuild and drawing; a figure that still misses its limit, and a block not
+yet built as the specification names it, stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +264,69 @@ in ``signoff/pending``.
        a two-hundredth and a four-hundredth at typical and slow_cold in both modes. The take and hold switches around the
        held decision are pumped standard-threshold nfets, since leaky lvt pairs made
        latches there that a long step turned at fast_hot (``doc/design_notes.rst`` 12.6).
+   * - S1
+     - .ci/run took 7395 s and 659 CPU minutes on a clean clone, against the aim of 30
+       minutes and 200 CPU minutes: 36 whole-circuit runs of 288 cycles, 15 step-bench
+       runs of 11 to 12 CPU minutes each, Vinv start-up runs with no largest step, and the
+       crossings' runs one after another on a single job.
+     - high
+     - The whole-circuit decks start from mid-supply and count from cycle 16; a fiftieth
+       of the period in fast mode; a largest step for the Vinv start-up bench; the step
+       bench rebuilt (S2); the legs written as single-finger devices; job counts for
+       every configuration. The remainder over the aim is listed in
+       ``signoff/pending``.
+     - The wall time and CPU total that ``.ci/run`` prints; ``make stepcheck`` at the
+       chosen steps (``doc/design_notes.rst`` 14).
+   * - S2
+     - integrator_step ran six transients of 33 cycles from power-up at a five-hundredth
+       of the period to read four steps, about 11 CPU minutes a run in two configurations
+       and under the CF fault.
+     - high
+     - The integrator starts at Vinv, warms up for six cycles at the coarse step, and the
+       fine step is forced only in the cycles read, by the corners of a dummy PWL source.
+     - The new bench against the old one in like states and with its step halved, at
+       slow_cold and fast_hot in both modes (``doc/design_notes.rst`` 14.3, built); the
+       settling rows.
+   * - S3
+     - The CH fault, aimed at sndr_fast, was not caught, so the modulator's configuration
+       could not reach SIGNOFF PASS. The same patch moves the density at typical in fast
+       mode to 171 ones against 160 (0.043).
+     - medium
+     - The fault, unchanged, is aimed at density_fast.
+     - ``tests/faults/ch_to_sum.patch`` in the sign-off run (built).
+   * - S4
+     - The comparator has no latch: it resolves by the open-loop gain of three stages and
+       decides both 1 mV inputs wrong at fs, 0.8 V, 70 °C, while the specification names a
+       preamplified latch comparator.
+     - medium
+     - Later work: when the comparator is drawn it is rebuilt with a preamplifier, a
+       regenerative latch started at one clock edge with every input node driven, and a
+       static hold. Until then the datasheet names the block as built.
+     - Not yet built; listed in ``signoff/pending`` (comparator_latch). The comparator
+       bench and the decision check in every whole-circuit run cover the present block.
+   * - S5
+     - The SNDR rows rest on the model, and the agreement row compares densities, not
+       spectra.
+     - low
+     - A -6 dBFS sine of 8 periods in 4096 counted cycles on the whole modulator at
+       typical in fast mode, read under a Hann window against the noiseless model at the
+       same tone phase, with the model's spread over 32 phases.
+     - ``make long-record`` (built, outside CI), recorded in ``doc/design_notes.rst`` 14.
+   * - S6
+     - No planted circuit fault was caught on a model row. The model refused the negative
+       CDS memory (−0.025) that a faulted circuit gave at fast_hot and stopped, which
+       signoff counts as no catch.
+     - medium
+     - The model runs with any CDS memory below half the step gain in magnitude, a
+       negative one among them; the CF fault is planted a second time, aimed at
+       sndr_slow.
+     - ``cf_one_unit_model`` in the sign-off run (built); the model's tests of a negative
+       memory and of a garbled one.
+   * - S7
+     - At fs, 0.8 V, 70 °C in slow mode, 2 of 12 mismatch samples give a density error of
+       0.0234 against 0.02; the step bench reads a 20.1 mV offset there, from leakage into
+       the floating nodes through a 25 µs phase.
+     - medium
+     - Later work: the leakage into top, sum and gate cut at its source, with the
+       comparator's rebuild and drawing.
+     - Not yet built; listed in ``signoff/pending`` (fs_hot_mismatch).

@@ -110,6 +110,7 @@ longer runs below stay outside CI, and their results, failures too, are recorded
 | `make crossings` | The short benches and the whole modulator at the seven crossings of the operating range, both modes |
 | `make stepcheck` | The whole modulator at the sign-off step, half of it and a quarter of it (`CORNER=slow_cold`, `STEPS=100` to try another step) |
 | `make agreement-fast` | The model against the transistors in fast mode at the three corners |
+| `make long-record` | A -6 dBFS sine over 4096 cycles on the whole modulator at typical in fast mode, against the noiseless model at the same tone phase (about two CPU hours) |
 | `make speedchange` | The speed pin raised and lowered in mid-record at 20 kHz |
 | `make speedhold` | The speed flip-flop's held levels at the slow and hot corners |
 | `python3 benches/plots.py` | The datasheet's performance plots |
