@@ -1198,30 +1198,44 @@ same 16 cycles in the agreement bench.
 14.2 The largest step
 ---------------------
 
-In fast mode the whole-circuit decks step at most a fiftieth of the period. ``make
-stepcheck`` at a quarter of full scale in fast mode (2026-12-24, extracted core) read:
+In fast mode the whole-circuit decks step at most a fiftieth of the period, in slow mode a
+hundredth. ``make stepcheck CORNER=typical,slow_cold`` at a quarter of full scale on the
+present cells (single-finger legs, 14.5, extracted core, 2026-12-24) read:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Points a cycle (1/50, 1/100, 1/200)
+   * - Corner, mode
+     - Points a cycle (step, half, quarter)
      - Ones density (256 cycles)
      - Wrong or unheld decisions
-     - Edge difference, 1/50 against 1/200
-   * - typical
-     - 153.3, 198.0, 291.6
+     - Edge difference, step against quarter
+   * - typical, slow (1/100)
+     - 209.8, 308.8, 504.9
      - 0.62891 in each
      - none in any run
-     - 0.054 mV
-   * - slow_cold
-     - 151.4, 193.1, 283.0
+     - 0.189 mV
+   * - typical, fast (1/50)
+     - 153.5, 198.1, 291.6
      - 0.62891 in each
      - none in any run
-     - 0.255 mV
+     - 0.082 mV
+   * - slow_cold, slow (1/100)
+     - 211.1, 310.5, 505.9
+     - 0.62891 in each
+     - none in any run
+     - 0.477 mV
+   * - slow_cold, fast (1/50)
+     - 151.5, 193.3, 282.9
+     - 0.62891 in each
+     - none in any run
+     - 0.328 mV
+
+The same runs in fast mode with the twelve-device legs read edge differences of 0.054 mV
+and 0.255 mV.
 
 Both measures of R12 hold. Slow mode keeps a hundredth, since a fiftieth moved the edges
-at slow_cold by 0.83 mV. A 40-cycle profile at typical in fast mode (``rusage all``)
+at slow_cold by 0.83 mV on the twelve-device legs. A 40-cycle profile at typical in fast mode (``rusage all``)
 took 6141 accepted and 1429 rejected points and 38,180 iterations in 47.2 s at a fiftieth,
 against 7916, 1413, 43,525 and 61.8 s at a hundredth, so the fiftieth saves about a quarter
 of a fast-mode run.
