@@ -37,22 +37,24 @@ PHASES = 32
 MODEL_SEED = 1
 
 
+def whole_setting(name, least, unit):
+    """A whole number of at least least from the environment."""
+    value = measure.environment_number(name)
+    if value < least or value != int(value):
+        raise measure.MeasureError(f"{name} = {value} is not a whole number of {unit}")
+    return int(value)
+
+
 def counted_cycles():
     if "SIGNOFF_CYCLES" not in os.environ:
         return RECORD
-    cycles = measure.environment_number("SIGNOFF_CYCLES")
-    if cycles < 16 or cycles != int(cycles):
-        raise measure.MeasureError(f"SIGNOFF_CYCLES = {cycles} is not a whole number of cycles")
-    return int(cycles)
+    return whole_setting("SIGNOFF_CYCLES", 16, "cycles")
 
 
 def trial_steps():
     if "SIGNOFF_STEPS" not in os.environ:
         return None
-    steps = measure.environment_number("SIGNOFF_STEPS")
-    if steps < 10 or steps != int(steps):
-        raise measure.MeasureError(f"SIGNOFF_STEPS = {steps} is not a whole number of steps a period")
-    return int(steps)
+    return whole_setting("SIGNOFF_STEPS", 10, "steps a period")
 
 
 def deck_text(header, netlist, cycles, steps=None):

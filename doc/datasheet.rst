@@ -216,7 +216,7 @@ The table below is that of the clean-clone sign-off run of 3fd0263 (``.ci/run``,
 7 Power
 =======
 
-Power is the mean current from vdd times vdd over the 288 cycles of the density run at
+Power is the mean current from vdd times vdd over the 256 counted cycles of the density run at
 a quarter of full scale, on the extracted core; the decimator and the level shifters'
 1.8 V side are excluded. The specification gives power at the typical corner only, where
 the clean-clone sign-off run of 3fd0263 (2026-12-23) read the figures below. The fast_hot
@@ -387,8 +387,8 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 The benches run at every sign-off corner in both modes: ``amp`` (DC gain at the trip
 point and at VDD/2 ± 0.2 V), ``loop`` (loop gain of both integrator phases, cut between
 the integrator's network and its amplifier, and of the Vinv replica),
-``integrator_step``, ``vinv_startup``, ``modulator`` (288 cycles, 256 counted at the
-1.8 V output), ``agreement`` (five inputs in slow mode, transistors and model, and in fast mode outside
+``integrator_step``, ``vinv_startup``, ``modulator`` (272 cycles from mid-supply, the last
+256 counted at the 1.8 V output), ``agreement`` (five inputs in slow mode, transistors and model, and in fast mode outside
 CI with ``make agreement-fast``, where no point differed by more than one count at the
 three corners on 2026-12-23, design notes 10.5) and ``model``. Every whole-circuit run fails any bit that disagrees with the integrator output
 by more than 5 mV at the end of p2, or that changes before the DAC has used it. The
