@@ -1419,3 +1419,44 @@ integrator step. With the twelve-device legs the same slow-mode runs agreed with
 stays within one count of the finer runs and within its limit, and no decision failed its
 check. Why the start from the rail parts the runs was not run down. The fs_hot runs are
 outside R12's check, which ``make stepcheck`` makes at typical and slow_cold.
+
+14.6 The model against a long transistor record
+-----------------------------------------------
+
+``make long-record`` runs the whole modulator on the extracted core at typical in fast
+mode with a -6 dBFS sine of exactly 8 periods in 4096 counted cycles (625 Hz), after a
+32-cycle warm-up from mid-supply, and reads the bitstream under a Hann window (tone lobe of
+seven bins, band bins 3 to 18). The noiseless model, with its parameters from the same
+corner's open-loop block runs, runs on the sine's values at the instants where CS holds
+the input, once from mid-supply at power-up and once from the integrator output that the
+transistors had at the first counted cycle. Its spread over 32 tone phases is printed
+beside them. It was run on the cells of f29d245, with the twelve-device legs, at a
+fiftieth of the period (2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - SNDR
+     - Ones
+   * - Transistors
+     - 59.41 dB
+     - 2065
+   * - Model, same phase, from power-up
+     - 56.12 dB
+     - 2067
+   * - Model, same phase, from the transistors' start state
+     - 55.67 dB (55.67 dB and 56.87 dB with that state 1 mV lower and higher)
+     - 2067
+   * - Model over 32 tone phases
+     - 54.70 dB to 62.77 dB (median 57.77 dB)
+     - not printed
+
+The model reads 3.3 dB below the transistors at the same phase, not above them, so the
+SNDR rows that rest on it are not optimistic here, and no missing term was sought. Started
+from the transistors' own state the model's bits first differ at counted cycle 48. A
+first-order loop on a slow sine is tonal, and a millivolt in its state moves the record by
+about a decibel, so the 3.3 dB lies within the model's own spread over tone phases and
+start states. Every one of the 4127 decisions passed its check. The transient took
+8163 CPU seconds at 153.8 points a cycle with other runs on the machine, and the
+characterisation 74 s. The record was not run again with the single-finger legs (14.5).
