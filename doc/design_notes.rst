@@ -1345,10 +1345,16 @@ negative one among them, and refuses only values it cannot use, so the rule of 1
 took a small negative memory as zero is gone. Under the CF fault the model bench in slow
 mode (``signoff sim signoff/fagusdelta.toml model --at speed=0`` on a patched copy,
 extracted core, 2026-12-24) read 52.22 dB at typical, 49.04 dB at slow_cold and 53.04 dB at
-fast_hot, the lowest of four records each; at fast_hot the characterisation measured a
-memory of −0.0249, which the model used. sndr_slow fails at slow_cold, so the CF patch is
-planted a second time (``cf_one_unit_model``), aimed at sndr_slow, and is the circuit fault
-caught on a model row. The first entry stays aimed at settling_fast.
+fast_hot with the twelve-device legs, the lowest of four records each; at fast_hot the
+characterisation measured a memory of −0.0249, which the model used. The CF patch was
+planted a second time (``cf_one_unit_model``) and aimed at sndr_slow. With the
+single-finger legs (14.5) the clean-clone run of be46bde read 55.26 dB, 51.32 dB and
+55.68 dB in slow mode under the fault, so sndr_slow no longer caught it and the run ended
+in SIGNOFF FAIL. In fast mode the same patched copy reads 53.01 dB at typical, 53.23 dB at
+slow_cold and 49.73 dB at fast_hot (memory −0.0135), against 57.34 dB, 55.97 dB and
+57.82 dB without the fault (``--at speed=1``, 2026-12-24). The second entry is now aimed at
+sndr_fast, which it fails at fast_hot by 0.27 dB, and is the circuit fault caught on a
+model row. The first entry stays aimed at settling_fast.
 
 14.5 Single-finger legs
 -----------------------

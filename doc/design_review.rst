@@ -319,7 +319,7 @@ yet built as the specification names it, stands in ``signoff/pending``.
      - medium
      - The model runs with any CDS memory below half the step gain in magnitude, a
        negative one among them; the CF fault is planted a second time, aimed at
-       sndr_slow.
+       sndr_fast (49.73 dB at fast_hot under the fault with the single-finger legs).
      - ``cf_one_unit_model`` in the sign-off run (built); the model's tests of a negative
        memory and of a garbled one.
    * - S7
