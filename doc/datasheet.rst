@@ -208,8 +208,8 @@ section 11.
 6 Specification
 ===============
 
-The table below is that of the clean-clone sign-off run of 3fd0263 (``.ci/run``,
-2026-12-23), on the present cells.
+The table below is that of the clean-clone sign-off run of 34b97f7 (``.ci/run``,
+2026-12-24), on the present cells.
 
 .. include:: results.rst
 
@@ -219,9 +219,10 @@ The table below is that of the clean-clone sign-off run of 3fd0263 (``.ci/run``,
 Power is the mean current from vdd times vdd over the 256 counted cycles of the density run at
 a quarter of full scale, on the extracted core; the decimator and the level shifters'
 1.8 V side are excluded. The specification gives power at the typical corner only, where
-the clean-clone sign-off run of 3fd0263 (2026-12-23) read the figures below. The fast_hot
-row is from the earlier run of a9d7fa2, since the present run measures power at typical
-only; section 8 gives the maximum over the operating range.
+the clean-clone sign-off run of 34b97f7 (2026-12-24) read the figures below. The fast_hot
+row is from ``signoff sim signoff/fagusdelta.toml modulator --corner fast_hot --at
+speed=0,1 --at dc_input=0.25`` on the same cells (2026-12-24), since the sign-off run
+measures power at typical only; section 8 gives the maximum over the operating range.
 
 .. list-table::
    :header-rows: 1
@@ -230,11 +231,11 @@ only; section 8 gives the maximum over the operating range.
      - 20 kHz
      - 320 kHz
    * - typical (limit 2 µW and 20 µW)
-     - 0.447 µW
-     - 5.58 µW
-   * - fast_hot (a9d7fa2, earlier cells)
-     - 9.7 µW
-     - 62.6 µW
+     - 0.457 µW
+     - 5.74 µW
+   * - fast_hot
+     - 4.89 µW
+     - 54.5 µW
 
 At fast_hot the legs leak and conduct about ten times their typical current, and the
 fifteen disabled legs leak in slow mode. The amplifier's crowbar current, printed by the
@@ -251,8 +252,13 @@ typical devices with high passives at 0.8 V and 0 °C or low passives at 0.9 V a
 fs, 0.8 V, 70 °C the amplifier trips highest (Vinv 0.56 V) and low-threshold leakage is
 largest, so the whole modulator and the comparator are held to the specification's limits
 there in every sign-off run (``signoff/crossings.toml``). The table below gives the worst
-figure over the seven crossings and both modes, from ``make crossings`` on the present
-cells (2026-12-23); ``doc/design_notes.rst`` 8.2 gives every crossing.
+figure over the seven crossings and both modes, from ``make crossings`` on the cells of
+2026-12-23, before the amplifier and replica legs were written as single-finger devices;
+``doc/design_notes.rst`` 8.2 gives every crossing. On the present cells only part of it
+has been run again: the amplifier's gain at five crossings reads 28.19 dB or more (fs,
+0.8 V, 70 °C, Vinv 0.52 V, design notes 14.5), and the clean-clone sign-off run of 34b97f7
+reads a density error of 0.0195 at 20 kHz and 0.0156 at 320 kHz at fs, 0.8 V, 70 °C, with
+no wrong comparator decision there. The rest stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +373,7 @@ own simulations in ``build/plots``, and by ``layout/plot_layout.py``.
 
    Ones over 256 cycles at five DC inputs in slow mode against the ideal count, extracted
    core and model with parameters from block runs at the same corner (the agreement runs
-   of the clean-clone sign-off run of 3fd0263, 2026-12-23, plotted by ``python3
+   of the clean-clone sign-off run of 34b97f7, 2026-12-24, plotted by ``python3
    benches/plots.py density build/signoff/fagusdelta/spec/agreement``).
 
 .. figure:: plots/model_spectrum.png
@@ -396,17 +402,13 @@ decimator's testbench and flow run once. The integrator core has its own sign-of
 (``signoff/integrator.toml``: DRC in KLayout and Magic, LVS, extraction and the step error
 on the extracted core at every corner).
 
-Five planted faults are applied to a copy of the project by the sign-off run. Four are
-caught: leg 1 of the amplifier without its pull-up (amplifier gain row), a CF unit wired as
-CS in the layout (LVS), CF drawn and written as one unit (settling_fast, 1.508 % at
-slow_cold against 0.45 % without the fault, ``signoff sim signoff/fagusdelta.toml
-integrator_step --corner slow_cold --at speed=1`` on a patched copy, extracted core,
-2026-12-23; the same fault moves every model SNDR figure by about 6 dB, to 50.0 dB to
-51.5 dB, which stays above the 50 dB limit), and the decimator's half-history word strobed as valid (decimator bench).
-The fifth, CH returned to the summing node in the schematic and the layout, is not caught
-by its row sndr_fast and stands in ``signoff/pending``: the open-loop characterisation
-fits a CDS memory of −0.0059 (standard error 0.0009), which the model refuses, so the
-model bench stops. An earlier copy with that check relaxed read 56.6 dB against 56.8 dB,
-since a first-order loop's SNDR barely moves when CDS is lost. ``make crossings`` runs the
+Six planted faults are applied to a copy of the project by the sign-off runs, and each is
+caught on the row it is aimed at: leg 1 of the amplifier without its pull-up (amp_gain_slow),
+a CF unit wired as CS in the layout (LVS of the drawn core), CF drawn and written as one
+unit (settling_fast, 1.982 % at slow_cold against 0.462 % without it), the same slip seen through the model (sndr_fast,
+49.73 dB at fast_hot against 57.82 dB), CH returned to the summing node in the schematic and the layout
+(density_fast, 0.145 to 0.164 against at most 0.0039), and the decimator's half-history word strobed as valid
+(decimator_failures). The figures are those of the faulted copies in the clean-clone run
+named in section 6. ``make crossings`` runs the
 short benches at the skewed and mixed corners outside the sign-off. What is open is listed
 in ``signoff/pending``, and each design failure met so far is in ``doc/design_notes.rst``.

@@ -1265,8 +1265,8 @@ resistor. Up to a stretch, the normal and stretched runs take the same time poin
 the bench checks that they agree there to 100 nV. The two cycles read follow each other and
 are chosen so that the DAC levels before them differ.
 
-The comparison below was run on the extracted core (``signoff sim
-signoff/fagusdelta.toml integrator_step``, 2026-12-24). The old bench is the one of
+The comparison below was run on the extracted core with the twelve-device legs (``signoff
+sim signoff/fagusdelta.toml integrator_step``, 2026-12-24). The old bench is the one of
 802abae. The new bench was also run on a scratch copy started from power-up and reading
 cycles 30 and 31, as the old bench did, to compare like states, and with its fine step
 halved. The step error is given in percent.
@@ -1330,7 +1330,8 @@ worst of four cases in either bench, not the worst over the loop's states.
 The new bench took 160 s to 295 s of wall time a run with eight to ten runs on the eight
 cores, against 896 s to 957 s for the old bench beside it. Under the CF fault it reads
 1.772 % at slow_cold in fast mode (1.508 % on the old bench), so settling_fast still catches
-that fault.
+that fault. With the single-finger legs the clean-clone run of 34b97f7 read 0.5148 % and
+0.462 % at slow_cold without the fault and 1.982 % in fast mode with it.
 
 14.4 The planted faults on the rows that catch them
 ---------------------------------------------------
@@ -1466,3 +1467,51 @@ about a decibel, so the 3.3 dB lies within the model's own spread over tone phas
 start states. Every one of the 4127 decisions passed its check. The transient took
 8163 CPU seconds at 153.8 points a cycle with other runs on the machine, and the
 characterisation 74 s. The record was not run again with the single-finger legs (14.5).
+
+14.7 The clean-clone run
+------------------------
+
+The clean-clone ``.ci/run`` of 34b97f7 with an empty HOME (2026-12-24, nothing else on the
+machine) took 3002 s (50.0 minutes) of wall time and 286.3 CPU minutes on the eight cores,
+and every configuration ended in SIGNOFF PASS. The run before it, of be46bde, took 3852 s
+and 359.0 CPU minutes with the long record (14.6) running beside it, and ended in
+SIGNOFF FAIL because the CF fault's model entry, then aimed at sndr_slow, was no longer
+caught with the single-finger legs (14.4). The times of the run of 34b97f7 are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time
+   * - Drawn core (DRC, LVS, extraction, step rows, LVS fault), two jobs
+     - 540 s for its rows
+   * - Crossings (modulator and comparator at fs, 0.8 V, 70 °C), four jobs
+     - 653 s
+   * - Modulator configuration, 27 rows, eight jobs
+     - 2145 s
+   * - Modulator configuration, six planted faults
+     - 836 s
+
+The whole-circuit decks took 209.8 and 211.1 points a cycle in slow mode and 153.4 and
+151.5 in fast mode (typical and slow_cold, a quarter of full scale, rows of modulator.txt
+over 272 cycles). The five longest single runs, in wall time with the other runs beside
+them, were the modulator at fs, 0.8 V, 70 °C in slow mode (651 s), the CH fault's modulator
+run at typical in fast mode (577 s), the modulator at fs, 0.8 V, 70 °C in fast mode
+(546 s), and the modulator in slow mode at slow_cold (535 s) and typical (532 s).
+
+Against the run of 3fd0263 (7395 s and 659 CPU minutes) the levers saved as follows, each
+measured on its own as given in this section: the start from mid-supply cut every
+whole-circuit run from 288 to 272 cycles (6 %); the fiftieth of the period cut a fast-mode
+run by about a quarter; the largest step cut the Vinv start-up bench from at least a
+thousand points a cycle to about 211; the rebuilt step bench ran three to five times
+faster; the single-finger legs cut a whole-circuit run by about 30 %; and the job counts
+let the drawn core's rows end in 540 s instead of 4795 s and the crossings' in 653 s
+instead of 2184 s.
+
+The run is still over the aim of 30 minutes and 200 CPU minutes. The modulator
+configuration's rows set the wall time, and 26 slow-mode whole-circuit runs (15 agreement
+runs and 11 density runs, 8 of them mismatch samples) are most of its CPU time. The faults
+follow the rows, and signoff runs the CH fault's three corners two at a time, so its last
+run (516 s) runs with most cores idle. The comparator's rebuild with fewer devices (S4) is
+the next lever; none of the rows, samples or faults can be dropped.
