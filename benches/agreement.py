@@ -25,19 +25,31 @@ import measure  # noqa: E402
 MODEL_SEED = 1
 
 
+def bench_with_cells(name, header, netlist):
+    """A deck of benches/ with signoff's models and cells in place of its include of the
+    modulator's schematics."""
+    text = (ROOT / "benches" / name).read_text()
+    return text.replace(".include ../cells/modulator.spice",
+                        f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / "cells" / "modulator.spice"}"')
+
+
+def set_line(text, pattern, line, error):
+    """The deck with its one line that matches pattern replaced by line."""
+    text, count = re.subn(pattern, line, text)
+    if count != 1:
+        raise measure.MeasureError(error)
+    return text
+
+
 def deck_text(header, netlist, speed, dc_input, steps=None):
     """The modulator bench with signoff's models and cells."""
-    text = (ROOT / "benches" / "modulator.sp").read_text()
-    text = text.replace(".include ../cells/modulator.spice",
-                        f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / "cells" / "modulator.spice"}"')
-    text, count = re.subn(r"(?m)^\.param speed=\S+ dc_input=\S+$",
-                          f".param speed={speed:g} dc_input={dc_input:g}", text)
-    if count != 1:
-        raise measure.MeasureError("the modulator deck has no speed and dc_input line to set")
+    text = bench_with_cells("modulator.sp", header, netlist)
+    text = set_line(text, r"(?m)^\.param speed=\S+ dc_input=\S+$",
+                    f".param speed={speed:g} dc_input={dc_input:g}",
+                    "the modulator deck has no speed and dc_input line to set")
     if steps is not None:
-        text, count = re.subn(r"(?m)^\.param steps=.*$", f".param steps={steps}", text)
-        if count != 1:
-            raise measure.MeasureError("the modulator deck has no steps line to set")
+        text = set_line(text, r"(?m)^\.param steps=.*$", f".param steps={steps}",
+                        "the modulator deck has no steps line to set")
     return text
 
 

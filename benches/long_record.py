@@ -12,7 +12,6 @@ sets another largest step (steps a period) for a step check."""
 
 import dataclasses
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -22,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
-from agreement import run_deck  # noqa: E402
+from agreement import bench_with_cells, run_deck, set_line  # noqa: E402
 import bench  # noqa: E402
 import loop  # noqa: E402
 import sndr  # noqa: E402
@@ -59,17 +58,13 @@ def trial_steps():
 
 def deck_text(header, netlist, cycles, steps=None):
     """The long record bench with signoff's models and cells."""
-    text = (ROOT / "benches" / "long_record.sp").read_text()
-    text = text.replace(".include ../cells/modulator.spice",
-                        f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / "cells" / "modulator.spice"}"')
-    text, count = re.subn(r"(?m)^\.param speed=\S+ cycles=\S+ warmup=\S+$",
-                          f".param speed={SPEED:g} cycles={cycles} warmup={WARMUP}", text)
-    if count != 1:
-        raise measure.MeasureError("the long record deck has no speed, cycles and warmup line to set")
+    text = bench_with_cells("long_record.sp", header, netlist)
+    text = set_line(text, r"(?m)^\.param speed=\S+ cycles=\S+ warmup=\S+$",
+                    f".param speed={SPEED:g} cycles={cycles} warmup={WARMUP}",
+                    "the long record deck has no speed, cycles and warmup line to set")
     if steps is not None:
-        text, count = re.subn(r"(?m)^\.param steps=\S+$", f".param steps={steps}", text)
-        if count != 1:
-            raise measure.MeasureError("the long record deck has no steps line to set")
+        text = set_line(text, r"(?m)^\.param steps=\S+$", f".param steps={steps}",
+                        "the long record deck has no steps line to set")
     return text
 
 
@@ -169,8 +164,9 @@ def compare(folder, parameters, vdd, cycles):
     print(f"model_minus_transistor_db = {model - transistor:.3f}")
 
     # A millivolt in the start state moves a tonal first-order record by about a decibel.
-    nearby = [record_sndr(model_bits(parameters, instants, start=start + shift)) for shift in (-1e-3, 0.0, 1e-3)]
-    print(f"model_same_start_sndr_db = {nearby[1]:.3f}")
+    nearby = [record_sndr(model_bits(parameters, instants, start=start + shift)) for shift in (-1e-3, 1e-3)]
+    nearby.append(record_sndr(state))
+    print(f"model_same_start_sndr_db = {nearby[-1]:.3f}")
     print(f"model_start_1mv_low_db = {min(nearby):.3f}")
     print(f"model_start_1mv_high_db = {max(nearby):.3f}")
 

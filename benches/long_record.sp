@@ -4,9 +4,7 @@ fagusdelta long record bench
 * ==========================================================================
 .include ../cells/modulator.spice
 .param speed=1 cycles=4096 warmup=32
-* Largest step a fiftieth of the period. At typical and slow_cold in fast mode
-* it moved the integrator output at the decision edges by 0.25 mV and 0.31 mV
-* against a two-hundredth, within the 0.5 mV that a step may move it.
+* Largest step a fiftieth of the period, as in the modulator bench in fast mode
 .param steps=50
 .param per={speed > 0.5 ? 3.125u : 50u}
 
